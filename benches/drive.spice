@@ -1,0 +1,19 @@
+* supply, enable and trim drive around the dut
+* the decks name the sources vsupply and enable, and the parameter code
+
+rsupply vsupply vbus 10
+vidd vbus vdd 0
+renable enable en 10k
+
+etrim0 trim0_drive 0 vsupply 0 {code-2*floor(code/2)}
+etrim1 trim1_drive 0 vsupply 0 {floor(code/2)-2*floor(code/4)}
+etrim2 trim2_drive 0 vsupply 0 {floor(code/4)-2*floor(code/8)}
+etrim3 trim3_drive 0 vsupply 0 {floor(code/8)-2*floor(code/16)}
+etrim4 trim4_drive 0 vsupply 0 {floor(code/16)}
+rtrim0 trim0_drive trim0 10k
+rtrim1 trim1_drive trim1 10k
+rtrim2 trim2_drive trim2 10k
+rtrim3 trim3_drive trim3 10k
+rtrim4 trim4_drive trim4 10k
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim

@@ -1,0 +1,229 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+
+OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
+
+TARGET = 1.00
+LOWEST_CODE = 0
+HIGHEST_CODE = 31
+RECORD_CODE = 16
+RESISTOR_UNITS = 81
+
+END_TOLERANCE = 0.04
+VERIFY_LOW = 0.95
+VERIFY_HIGH = 1.05
+
+NUMBER = re.compile(r"[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
+INTEGER = re.compile(r"[+-]?[0-9]+")
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    accepted: bool
+    code: int | None
+    computed: float
+    mean: float
+    reason: str
+
+
+def predicted_current(current, code_from, code_to):
+    return current * (RESISTOR_UNITS - code_from) / (RESISTOR_UNITS - code_to)
+
+
+def parse_record(text):
+    # one "name value" pair a line, in any order: "code N" with N in 0..31
+    # and one line for each output pin with its current in uA; blank lines
+    # and lines starting with "#" are ignored
+    code = None
+    currents = {}
+    seen = False
+
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        seen = True
+
+        fields = line.split()
+        if len(fields) != 2:
+            raise RecordError(f"line {number}: expected 'name value', got {line!r}")
+        name, value = fields
+
+        if name == "code":
+            if code is not None:
+                raise RecordError(f"line {number}: duplicate code line")
+            if not INTEGER.fullmatch(value):
+                raise RecordError(f"line {number}: code {value!r} is not an integer")
+            code = int(value)
+            if not LOWEST_CODE <= code <= HIGHEST_CODE:
+                raise RecordError(
+                    f"line {number}: code {code} outside {LOWEST_CODE}..{HIGHEST_CODE}"
+                )
+            continue
+
+        if name not in OUTPUTS:
+            raise RecordError(f"line {number}: unknown name {name!r}")
+        if name in currents:
+            raise RecordError(f"line {number}: duplicate output {name}")
+        currents[name] = _current(value, f"line {number}: {name}", RecordError)
+
+    if not seen:
+        raise RecordError("empty record")
+    if code is None:
+        raise RecordError("missing code line")
+    missing = [name for name in OUTPUTS if name not in currents]
+    if missing:
+        raise RecordError("missing output " + ", ".join(missing))
+
+    return code, currents
+
+
+def _current(value, where, error):
+    try:
+        current = float(value)
+    except (TypeError, ValueError):
+        raise error(f"{where}: {value!r} is not a number") from None
+
+    if not math.isfinite(current):
+        raise error(f"{where}: current {value!r} is not finite")
+    if isinstance(value, str) and not NUMBER.fullmatch(value):
+        raise error(f"{where}: {value!r} is not a number")
+    if current <= 0:
+        raise error(f"{where}: current {value!r} must be positive")
+
+    return current
+
+
+def _checked(currents):
+    unknown = sorted(set(currents) - set(OUTPUTS))
+    if unknown:
+        raise ValueError("unknown output " + ", ".join(unknown))
+    missing = [name for name in OUTPUTS if name not in currents]
+    if missing:
+        raise ValueError("missing output " + ", ".join(missing))
+
+    return {name: _current(currents[name], name, ValueError) for name in OUTPUTS}
+
+
+def compute_code(currents_at_16):
+    currents = _checked(currents_at_16)
+    mean = sum(currents.values()) / len(OUTPUTS)
+    computed = RESISTOR_UNITS - (RESISTOR_UNITS - RECORD_CODE) * mean / TARGET
+
+    # halves round up, toward the higher current
+    code = math.floor(computed + 0.5)
+    if LOWEST_CODE <= code <= HIGHEST_CODE:
+        return TrimResult(True, code, computed, mean, "")
+
+    end = LOWEST_CODE if code < LOWEST_CODE else HIGHEST_CODE
+    predicted = predicted_current(mean, RECORD_CODE, end)
+    error = abs(predicted - TARGET) / TARGET
+
+    # a prediction exactly on the 4 % edge counts as inside
+    if error <= END_TOLERANCE + 1e-9:
+        return TrimResult(True, end, computed, mean, "")
+
+    reason = (
+        f"computed code {computed:.2f} beyond {LOWEST_CODE}..{HIGHEST_CODE}; "
+        f"code {end} predicts {predicted:.3f} uA, {100 * error:.1f} % from "
+        f"{TARGET:.2f} uA"
+    )
+    return TrimResult(False, None, computed, mean, reason)
+
+
+def verify(currents_at_code):
+    currents = _checked(currents_at_code)
+    passed = all(VERIFY_LOW <= currents[name] <= VERIFY_HIGH for name in OUTPUTS)
+
+    worst_name = OUTPUTS[0]
+    for name in OUTPUTS[1:]:
+        if abs(currents[name] - TARGET) > abs(currents[worst_name] - TARGET):
+            worst_name = name
+
+    return passed, worst_name, currents[worst_name]
+
+
+def centre_code(table):
+    codes = list(range(LOWEST_CODE, HIGHEST_CODE + 1))
+    if sorted(table) != codes:
+        raise ValueError(f"table must hold every code {LOWEST_CODE}..{HIGHEST_CODE}")
+
+    means = [float(table[code]) for code in codes]
+    if not all(math.isfinite(mean) for mean in means):
+        raise ValueError("table holds a non-finite current")
+    for code in codes[:-1]:
+        if means[code + 1] <= means[code]:
+            raise ValueError(f"table not monotonic increasing at code {code + 1}")
+
+    # outside the table the end segments are extended
+    lower = LOWEST_CODE
+    while lower < HIGHEST_CODE - 1 and means[lower + 1] < TARGET:
+        lower += 1
+
+    slope = means[lower + 1] - means[lower]
+    return lower + (TARGET - means[lower]) / slope
+
+
+def _record_currents(record_text):
+    code, currents = parse_record(record_text)
+    if code != RECORD_CODE:
+        raise RecordError(f"record taken at code {code}, trim needs code {RECORD_CODE}")
+    return currents
+
+
+def trim(record_text, measure):
+    result = compute_code(_record_currents(record_text))
+    if not result.accepted:
+        return {
+            "code": None,
+            "computed": result.computed,
+            "accepted": False,
+            "verified": False,
+            "worst": None,
+            "reason": result.reason,
+        }
+
+    passed, worst_name, worst_value = verify(measure(result.code))
+    return {
+        "code": result.code,
+        "computed": result.computed,
+        "accepted": True,
+        "verified": passed,
+        "worst": (worst_name, worst_value),
+        "reason": "" if passed else f"{worst_name} at {worst_value:.3f} uA",
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m dartrim.trim",
+        description="trim code from a tester record taken at code 16",
+    )
+    parser.add_argument("record")
+    arguments = parser.parse_args(argv)
+
+    try:
+        with open(arguments.record, encoding="utf-8") as file:
+            currents = _record_currents(file.read())
+    except (OSError, UnicodeDecodeError, RecordError) as error:
+        print(f"{arguments.record}: {error}", file=sys.stderr)
+        return 2
+
+    result = compute_code(currents)
+    if not result.accepted:
+        print(f"rejected: {result.reason}")
+        return 1
+
+    print(f"code {result.code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
