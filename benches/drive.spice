@@ -1,5 +1,5 @@
-* supply, enable and trim drive around the dut
-* the decks name the sources vsupply and enable, and the parameter code
+* supply, enable and trim drive
+* the decks give the sources vsupply and enable, and the parameter code
 
 rsupply vsupply vbus 10
 vidd vbus vdd 0
@@ -15,5 +15,3 @@ rtrim1 trim1_drive trim1 10k
 rtrim2 trim2_drive trim2 10k
 rtrim3 trim3_drive trim3 10k
 rtrim4 trim4_drive trim4 10k
-
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim

@@ -5,6 +5,8 @@
 .include nodeset.spice
 .param code=16
 
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+
 vsupply vsupply 0 {vdd}
 venable enable 0 {vdd}
 

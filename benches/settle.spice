@@ -1,0 +1,22 @@
+* settling time of each output from tref, and its final value against the operating point in ref_*
+foreach out vmsnk0 vmsnk1 vmsrc0 vmsrc1
+  let current = i($out)
+  let final = current[length(current) - 1]
+  let low = 0.9 * final
+  let high = 1.1 * final
+  let tlow = 0
+  let thigh = 0
+  meas tran tlow when current=low cross=last
+  meas tran thigh when current=high cross=last
+  let last_exit = tlow
+  if thigh > tlow
+    let last_exit = thigh
+  end
+  let settle_us = (last_exit - tref) * 1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+  if abs(final - ref_$out) < 0.1 * abs(ref_$out)
+    print settle_us
+  end
+end

@@ -1,0 +1,26 @@
+* dartrim standby: vdd pin current with enable low, after the loop has run
+.include ../cells/dartrim.spice
+.include drive.spice
+.include loads.spice
+.include nodeset.spice
+.param code=16
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+benable enable 0 v = v(vsupply) * min(1, max(0, (100.1e-6 - time) / 100e-9))
+
+.control
+.include search.spice
+tran 0.2u 300u
+meas tran now0 find i(vmsnk0) at=95u
+meas tran now1 find i(vmsnk1) at=95u
+meas tran now2 find i(vmsrc0) at=95u
+meas tran now3 find i(vmsrc1) at=95u
+.include alive.spice
+meas tran idd avg i(vidd) from=250u to=300u
+let idd_na = abs(idd) * 1e9
+if $alive
+  print idd_na
+end
+.endc
+.end
