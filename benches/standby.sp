@@ -7,7 +7,7 @@
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
 vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
-benable enable 0 v = v(vsupply) * min(1, max(0, (100.1e-6 - time) / 100e-9))
+venable enable 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0)
 
 .control
 .include search.spice

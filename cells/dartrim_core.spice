@@ -2,7 +2,7 @@
 .subckt dartrim_core vdd vss en enb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc n1p
 
 * pmos mirror
-xm3 p3 vbp vdd vdd sg13_hv_pmos w=8u l=20u ng=2 $ W L of 160 um2 holds the 1:1 ratio to 0.2 %, vov near 0.2 V
+xm3 p3 vbp vdd vdd sg13_hv_pmos w=8u l=20u ng=2 $ W L of 160 um2 holds the 1:1 ratio to 0.2 %; vov near 0.3 V, as the vbpc diode tracks it
 xm4 p4 vbp vdd vdd sg13_hv_pmos w=8u l=20u ng=2 $ same as m3
 xm3c n1p vbpc p3 vdd sg13_hv_pmos w=16u l=2u ng=2 $ wide for a low vsg, which leaves m3 its vds at slow_cold
 xm4c vbp vbpc p4 vdd sg13_hv_pmos w=16u l=2u ng=2 $ same as m3c
@@ -10,7 +10,7 @@ xm4c vbp vbpc p4 vdd sg13_hv_pmos w=16u l=2u ng=2 $ same as m3c
 * nmos pair
 xm1c vbn vbnc d1 vss sg13_hv_nmos w=20u l=2u ng=2 $ weak inversion for a low vgs, so m1 keeps its vds
 xm2c vbp vbnc d2 vss sg13_hv_nmos w=20u l=2u ng=2 $ same as m1c
-xm1 d1 vbn q1 vss sg13_hv_nmos w=20u l=20u ng=2 $ W L of 400 um2 for 0.35 mV offset, W/L of 16 for weak inversion
+xm1 d1 vbn q1 vss sg13_hv_nmos w=20u l=20u ng=2 $ W L of 400 um2 for 0.35 mV offset; W/L of 1 keeps 0.76 V of vgs at fast_hot, room for m1c
 xm2 d2 vbn q2 vss sg13_hv_nmos w=20u l=20u ng=2 $ same as m1
 
 * power-down

@@ -11,7 +11,7 @@ xmp1c isrc1 vbpc p1 vdd sg13_hv_pmos w=16u l=2u ng=2 $ same as m3c
 xmpr pr vbp vdd vdd sg13_hv_pmos w=8u l=20u ng=2 $ same as m3
 xmprc vbns vbpc pr vdd sg13_hv_pmos w=16u l=2u ng=2 $ same as m3c
 xmnrc vbns vbnc2 nr vss sg13_hv_nmos w=10u l=2u $ weak inversion for a low vgs
-xmnr nr vbns vss vss sg13_hv_nmos w=10u l=40u ng=2 $ W L of 400 um2 for 0.35 % ratio error, vov near 0.15 V for headroom
+xmnr nr vbns vss vss sg13_hv_nmos w=10u l=40u ng=2 $ W L of 400 um2 for 0.35 % ratio error
 
 * sinks
 xmn0c isnk0 vbnc2 n0 vss sg13_hv_nmos w=10u l=2u $ same as mnrc

@@ -4,7 +4,7 @@
 * loop sense, a copy of m3
 xms sense vbp vdd vdd sg13_hv_pmos w=8u l=20u ng=2 $ 1:1 copy, so release follows the loop current itself
 
-* weak sink, about 0.1 uA; six long devices in series set the release point
+* weak sink of 0.19 to 0.26 uA over the corners; six long devices in series set the release point
 xmw1 sense en w1 vss sg13_hv_nmos w=0.5u l=100u
 xmw2 w1 en w2 vss sg13_hv_nmos w=0.5u l=100u
 xmw3 w2 en w3 vss sg13_hv_nmos w=0.5u l=100u
