@@ -3,11 +3,12 @@
 .include drive.spice
 .include loads.spice
 .include nodeset.spice
-.param code=16 ramp=10u edge=-1
+.param code=16 ramp=10u follow=1 edge=2m
 
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
 vsupply vsupply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-benable enable 0 v = v(vsupply) * min(1, max(0, (time - edge) / 100e-9))
+* enable follows the supply, or with follow=0 stays low until its edge at edge
+venable enable 0 dc {vdd} pwl(0 0 {ramp} {vdd*follow} {edge} {vdd*follow} {edge+100n} {vdd})
 
 .control
 .include search.spice
@@ -37,6 +38,7 @@ tran 1u 1.2m
 
 * enable edge 100 us after a 10 us ramp
 alterparam ramp = 10e-6
+alterparam follow = 0
 alterparam edge = 100e-6
 reset
 tran 0.2u 260u

@@ -69,15 +69,17 @@ Enable edge at -40 C
    chgtol=1e-15. The start-up bench then runs at -40 C, and settles in
    19.7 us at tt.
 
-Enable falling edge at 125 C
-============================
+Enable edges from a behavioural source
+======================================
 
 :Seen: Bench standby stopped with "timestep too small" in the same Q1
-   instance at slow_cold and 125 C, 27 ns before the enable fell. The
-   enable then came from a behavioural source that clipped a ramp of the
-   supply voltage.
+   instance at slow_cold and 125 C, 27 ns before the enable fell. Bench
+   startup stopped the same way at fast_hot and -40 C, 13 ns before the
+   enable rose, once a 50 fF wire load was added on vbn. Both benches then
+   drew the enable from a behavioural source that clipped a ramp.
 :Cause: A behavioural source gives the time-step control no breakpoint at
    the corners of its edge.
-:Fix: The enable of bench standby is a piecewise-linear source that
-   follows the supply ramp and falls in 100 ns. The bench then runs at
-   every corner, with 2.4 nA of standby current at fast_hot.
+:Fix: The enable of both benches is a piecewise-linear source, which
+   follows the supply ramp or steps in 100 ns. Both benches then run at
+   every corner, with 2.4 nA of standby current at fast_hot and 41 us of
+   worst settling at slow_cold and 125 C.
