@@ -48,7 +48,7 @@ Every figure below comes from the schematic (no block is drawn yet), in one run 
 | compliance | under 2 % | 0.0098 % | slow_cold at 2.7 V |
 | supply_current | under 12 uA | 6.75 uA | tt |
 | standby_current | under 100 nA | 2.4 nA | fast_hot at 125 C |
-| startup | under 50 us | 40.3 us | slow_cold at 125 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
+| startup | under 50 us | 41.0 us | slow_cold at 125 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
 | loop_gain | under 0.8 | 0.660 | slow_cold |
 | tc_across_codes | under 1 % | 0.41 % | slow_cold |
 | ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7215 | fast_hot (1.7182 to 1.7215) |
