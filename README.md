@@ -94,7 +94,7 @@ A garbled or incomplete record ends the program with exit code 2. The trim bench
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level |
-| benches | plain ngspice decks, one a row of the specification, and their shared fixture |
+| benches | plain ngspice decks for the rows of the specification, and their shared fixture and control steps |
 | dartrim | the production trim and the trim bench |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
