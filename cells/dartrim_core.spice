@@ -17,9 +17,6 @@ xm2 d2 vbn q2 vss sg13_hv_nmos w=20u l=20u ng=2 $ same as m1
 xmpdn vbn enb vss vss sg13_hv_nmos w=1u l=1u $ L of 1 um against standby leakage
 xmpdp vbp en vdd vdd sg13_hv_pmos w=1u l=1u $ L of 1 um against standby leakage
 
-* wire load
-xc1 vbn vss cparasitic c=50f
-
 * q1, four units
 * self-heating is off in every unit, since each dissipates under 0.2 uW and the thermal node stalls ngspice near zero current
 xq1_0 q1 q1 vss vss npn13G2 nx=1 selft=0
