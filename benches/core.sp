@@ -19,40 +19,8 @@ vsupply vsupply 0 {vdd}
 venable enable 0 {vdd}
 
 .control
-* five-step search of the code at 27 C, then the nearer of the last code and its neighbour
-set code = 0
-set step = 16
-repeat 5
-  let trial = $code + $step
-  alterparam code = $&trial
-  reset
-  dc temp 27 27 1
-  let iloop = i(vloop)
-  if iloop < 1e-6
-    let kept = $code + $step
-    set code = "$&kept"
-  end
-  let half = $step / 2
-  set step = "$&half"
-end
-alterparam code = $code
-reset
-dc temp 27 27 1
-let below = abs(i(vloop) - 1e-6)
-set below = "$&below"
-if $code < 31
-  let next = $code + 1
-  set next = "$&next"
-  alterparam code = $next
-  reset
-  dc temp 27 27 1
-  let above = abs(i(vloop) - 1e-6)
-  if above < $below
-    set code = $next
-  end
-end
-alterparam code = $code
-reset
+set searched = "i(vloop)"
+.include search.spice
 
 op
 echo "trim_code = $code"

@@ -1,4 +1,8 @@
 * five-step search of the trim code at 27 C, then the nearer of the last code and its neighbour
+* a deck may name its own current in searched; the mean of the four outputs is the default
+if $?searched = 0
+  set searched = "(i(vmsnk0) + i(vmsnk1) + i(vmsrc0) + i(vmsrc1)) / 4"
+end
 set code = 0
 set step = 16
 repeat 5
@@ -6,8 +10,8 @@ repeat 5
   alterparam code = $&trial
   reset
   dc temp 27 27 1
-  let imean = (i(vmsnk0) + i(vmsnk1) + i(vmsrc0) + i(vmsrc1)) / 4
-  if imean < 1e-6
+  let searched_now = $searched
+  if searched_now < 1e-6
     let kept = $code + $step
     set code = "$&kept"
   end
@@ -17,7 +21,8 @@ end
 alterparam code = $code
 reset
 dc temp 27 27 1
-let below = abs((i(vmsnk0) + i(vmsnk1) + i(vmsrc0) + i(vmsrc1)) / 4 - 1e-6)
+let searched_now = $searched
+let below = abs(searched_now - 1e-6)
 set below = "$&below"
 if $code < 31
   let next = $code + 1
@@ -25,7 +30,8 @@ if $code < 31
   alterparam code = $next
   reset
   dc temp 27 27 1
-  let above = abs((i(vmsnk0) + i(vmsnk1) + i(vmsrc0) + i(vmsrc1)) / 4 - 1e-6)
+  let searched_now = $searched
+  let above = abs(searched_now - 1e-6)
   if above < $below
     set code = $next
   end
