@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test signoff check clean
+.PHONY: main test signoff check clean crossings operating
 
 # the whole ip at the typical corner
 main:
@@ -15,6 +15,26 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# records outside ci
+# signoff's exit status is ignored so that a failed run still reaches the document, whose script
+# then exits non-zero
+
+crossings:
+	rm -rf build/records/crossings
+	mkdir -p build/records/crossings
+	for corner in $$($(PYTHON) records/crossings.py corners); do \
+		signoff sim -j 2 records/crossings.toml main startup standby supply --corner $$corner \
+			--out build/records/crossings/$$corner > build/records/crossings/$$corner.txt 2>&1 || true; \
+	done
+	$(PYTHON) records/crossings.py doc build/records/crossings
+
+operating:
+	$(PYTHON) records/operating.py probes
+	mkdir -p build/records
+	signoff sim -j 2 records/operating.toml operating --corner slow_cold,fast_hot --schematic \
+		--out build/records/operating > build/records/operating.txt 2>&1 || true
+	$(PYTHON) records/operating.py doc build/records/operating
 
 clean:
 	rm -rf build .pytest_cache

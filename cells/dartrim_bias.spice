@@ -12,7 +12,7 @@ xmb4 vbnc2 vbnc2 vss vss sg13_hv_nmos w=1u l=24u $ vgs 0.3 V above the sink casc
 
 * pmos cascode gate, referred to vdd
 xmb5 vbpc vbnc2 vss vss sg13_hv_nmos w=1u l=24u $ copy of mb4, 0.5 uA
-xmb6 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=16u $ vsg 0.3 V above the pmos cascodes'
+xmb6 vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=21u $ m3 keeps vdsat + 0.2 V at slow_cold, and m4c 0.12 V at fast_hot
 
 * power-down
 xpd1 vbnc enb vss vss sg13_hv_nmos w=1u l=1u
