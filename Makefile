@@ -1,5 +1,7 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+# cores for each crossing's runs; the eight crossings run side by side
+JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: main test layout signoff check clean crossings operating
@@ -26,19 +28,19 @@ check: test signoff
 # signoff's exit status is ignored so that a failed run still reaches the document, whose script
 # then exits non-zero
 
-crossings:
+crossings: layout
 	rm -rf build/records/crossings
 	mkdir -p build/records/crossings
 	for corner in $$($(PYTHON) records/crossings.py corners); do \
-		signoff sim -j 2 records/crossings.toml main startup standby supply --corner $$corner \
-			--out build/records/crossings/$$corner > build/records/crossings/$$corner.txt 2>&1 || true; \
-	done
+		signoff sim -j $(JOBS) records/crossings.toml main startup standby supply --corner $$corner --samples 0 \
+			--out build/records/crossings/$$corner > build/records/crossings/$$corner.txt 2>&1 & \
+	done; wait
 	$(PYTHON) records/crossings.py doc build/records/crossings
 
 operating:
 	$(PYTHON) records/operating.py probes
 	mkdir -p build/records
-	signoff sim -j 2 records/operating.toml operating --corner slow_cold,fast_hot --schematic \
+	signoff sim -j $(JOBS) records/operating.toml operating --corner slow_cold,fast_hot --schematic \
 		--out build/records/operating > build/records/operating.txt 2>&1 || true
 	$(PYTHON) records/operating.py doc build/records/operating
 

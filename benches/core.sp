@@ -8,12 +8,13 @@
 xctl vdd 0 en en_buf enb dartrim_ctl
 xcore vdd 0 en_buf enb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc n1p dartrim_core
 xbias vdd 0 en_buf enb vbp vbnc vbpc vbnc2 dartrim_bias
-xstart vdd 0 en_buf enb vbp dartrim_start
+xstart vdd 0 en_buf enb vbp vbn dartrim_start
 
 * branch 1 through an ammeter where the top level ties n1p to vbn
 vloop n1p vbn 0
 
 .nodeset v(vbn)=1.3 v(vbp)={vdd-1.1} v(vbpc)={vdd-1.5} v(vbnc)=1.8 v(vbnc2)=1.0
++ v(xstart.sense)=0.55 v(xstart.ss)=0.5 v(xstart.seed)={vdd} v(xstart.kick)={vdd-1.1}
 
 vsupply vsupply 0 {vdd}
 venable enable 0 {vdd}

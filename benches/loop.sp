@@ -7,11 +7,12 @@
 xctl vdd 0 en en_buf enb dartrim_ctl
 xcore vdd 0 en_buf enb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc n1p dartrim_core
 xbias vdd 0 en_buf enb vbp vbnc vbpc vbnc2 dartrim_bias
-xstart vdd 0 en_buf enb vbp dartrim_start
+xstart vdd 0 en_buf enb vbp vbn dartrim_start
 xout vdd 0 en_buf enb vbp vbpc vbnc2 isnk0 isnk1 isrc0 isrc1 dartrim_out
 vprobe vbn n1p dc 0 ac 1
 iprobe 0 vbn dc 0 ac 0
 .nodeset v(vbn)=1.3 v(vbp)={vdd-1.1} v(vbpc)={vdd-1.5} v(vbnc)=1.8 v(vbnc2)=1.0
++ v(xstart.sense)=0.55 v(xstart.ss)=0.5 v(xstart.seed)={vdd} v(xstart.kick)={vdd-1.1}
 
 vsupply vsupply 0 {vdd}
 eenable enable 0 vsupply 0 1

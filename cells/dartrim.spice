@@ -3,6 +3,6 @@
 xctl vdd vss en en_buf enb dartrim_ctl
 xcore vdd vss en_buf enb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc vbn dartrim_core
 xbias vdd vss en_buf enb vbp vbnc vbpc vbnc2 dartrim_bias
-xstart vdd vss en_buf enb vbp dartrim_start
+xstart vdd vss en_buf enb vbp vbn dartrim_start
 xout vdd vss en_buf enb vbp vbpc vbnc2 isnk0 isnk1 isrc0 isrc1 dartrim_out
 .ends dartrim

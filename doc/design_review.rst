@@ -4,9 +4,12 @@ Design review
 
 Before any circuit was designed, the plan went through a review by reading
 and arithmetic, with no simulation. The first eleven rows below restate the
-findings of the design review of the plan, and the last row comes from a
-second review of the plan. The table keeps each finding with its severity,
-the fix that was adopted, and the row, bench or test that covers it now. A
+findings of that review, and the twelfth comes from a second review of the
+plan. The rows after it come from the review of the first stage, which read
+its netlists and waveforms, re-ran it at crossings that the three corners
+leave out, and checked the plan for the drawn core and the model by
+reading and arithmetic. The table keeps each finding with its severity, the
+fix that was adopted, and the row, bench or test that covers it now. A
 cover that does not exist yet is marked "not built yet".
 
 .. list-table::
@@ -54,10 +57,10 @@ cover that does not exist yet is marked "not built yet".
        0.5 uA or more into a clamped node, with its sense branch on top, so
        the standby current is 0.7 uA or more at every corner.
      - Breaks row standby_current.
-     - dartrim_start takes en and enb. In standby its kick path and its weak
-       sink are open, and its sense node is held low so that the kick acts
-       at once when enable rises. Its leakage is counted in the standby
-       budget.
+     - dartrim_start takes en and enb. In standby its kick path and its
+       pull-up are open, and its sense node is held at VDD so that the kick
+       acts at once when enable rises. Its leakage is counted in the
+       standby budget.
      - Row standby_current at 125 C at all three corners, and the enable
        edge case of row startup.
    * - A loop that never starts settles within 10 % of its own final value
@@ -101,14 +104,14 @@ cover that does not exist yet is marked "not built yet".
        to feed it.
      - Risk to the rule of 0.2 V of VDS - Vdsat for every device.
      - As built, vbpc is referred to VDD through a PMOS diode, and vbnc is
-       fed by one uncascoded PMOS copy of vbp. With the kit's devices vbn
-       sits at 1.70 V at slow_cold. M3 then keeps 0.37 V of VSD, which is
-       0.14 V above its saturation voltage and short of the plan's 0.2 V,
-       and M1 keeps 0.19 V above its own.
-     - Rows compliance and line_regulation at slow_cold. The slow_cold
-       operating point of every device with its VDS - Vdsat is not yet
-       recorded as a project run, and has been looked at in development
-       runs only.
+       fed by one uncascoded PMOS copy of vbp. With the vbpc diode at
+       1/21 um, M3 and the PMOS source copies keep 0.209 V above their
+       saturation voltage at slow_cold, and M4c keeps 0.120 V at fast_hot.
+       M2 keeps 0.1999 V and the sink mirror 0.115 V at slow_cold, short of
+       the 0.2 V rule, and both are listed in the operating point record.
+     - Rows compliance and line_regulation at slow_cold, and the operating
+       point record of every device at slow_cold and fast_hot, made by
+       ``make operating``.
    * - The planted slip of trim bits 3 and 4 swapped is trimmed out when the
        production trim uses fitted segment weights, since the outputs then
        land on 1.001, 1.000 and 0.998 uA.
@@ -131,7 +134,8 @@ cover that does not exist yet is marked "not built yet".
        the nominal current.
      - Risk of a kick that stays on at code 0.
      - The start-up releases below 30 % of the nominal current. As built it
-       releases at 20 to 25 %.
+       releases at 10 to 24 %, by a schematic run with M1's current forced
+       and ramped.
      - Row tc_across_codes at slow_cold, and row startup.
    * - A kick into vbn cannot start the core. At -40 C after a long standby,
        vbp is at VDD, vbn at ground and vbnc has decayed. The kick turns M1
@@ -139,14 +143,111 @@ cover that does not exist yet is marked "not built yet".
        loop, so branch 2 draws nothing and vbp stays at VDD. A start-up that
        senses vbn even releases while the loop is dead.
      - Breaks start-up.
-     - As built, the kick pulls current out of vbp through a PMOS kick
-       device and an enable switch to ground, and a sense node gates it. In
+     - As built, the kick pulls current out of vbp through a kick device
+       and an enable device to ground, and a sense node gates it. In
        dartrim_bias vbnc and vbnc2 are fed by uncascoded PMOS copies of vbp,
        and vbpc by an NMOS copy of the vbnc2 diode, so every cascode gate
-       rises as soon as vbp is pulled down. A 1:1 PMOS copy of the loop
-       current feeds the sense node against a weak sink of six long NMOS
-       devices in series (about 0.19 uA at slow_cold and 0.25 uA at
-       fast_hot), so the kick releases at 20 to 25 % of the nominal
-       current, below 30 %.
+       rises as soon as vbp is pulled down. The start-up senses the loop on
+       the NMOS side, as the rows below describe.
      - Row startup (10 us and 1 ms supply ramps and an enable edge, at -40
        and 125 C) and the planted start-up fault.
+   * - The first start-up's weak sink, six 0.5/100 um NMOS in series, drew
+       0.19 to 0.26 uA from VDD for as long as the IP ran, where a start-up
+       branch must go quiet once the loop settles.
+     - Breaks the quiet start-up, and takes 3 % of the supply.
+     - dartrim_start was redesigned. Once settled it draws only its
+       pull-up, a 0.3/20 um copy of M4 in series with a 0.3/20 um device
+       gated by the kick node, which carries 22 to 29 nA on the schematic.
+     - Row startup_quiet (figure supply.istart_na, at most 50 nA, three
+       corners).
+   * - In the same start-up one sink current set the settled current, the
+       release point and the current that charged the loop, so a quiet
+       start-up would have been a slow one (41.0 us at slow_cold and
+       125 C with the sink as it was, about 156 us with it cut to 50 nA).
+     - Breaks row startup once the start-up is quiet, and leaves no margin
+       for the extracted core.
+     - The sense device is a 10/20 um NMOS on vbn over six npn13G2 units,
+       against the pull-up. While sense is high a 2/1 um kick device pulls
+       vbp down through the enable device xmke (0.5/20 um), which limits
+       the kick to 1.4 to 6.7 uA. The kick current lifts the shared emitter
+       node, which holds the release off to 10 to 24 % of the nominal
+       current, and a seed latch lifts sense on a dead loop at every supply
+       ramp and enable edge. With en low the sense node is held at VDD, so
+       that the kick acts at once on the enable edge.
+     - Row startup at three corners on the extracted core, row
+       startup_mismatch (20 fixed-seed samples at slow_cold), the
+       crossings record, and the planted start-up fault (sense device on
+       vbp), which row startup catches.
+   * - At ss with res, cap and hbt at bcs, 2.7 V and -40 C, a crossing that
+       the three corners leave out, the startup bench stopped with
+       "Timestep too small" in an npn13G2 about 0.9 us after the enable
+       edge.
+     - A run that aborts gives no figure, so row startup breaks there.
+     - The cause lay in the old weak sink, whose floating inner nodes took
+       10 to 27 V of channel charge from the kit's MOS model at the edge.
+       The new start-up has no device longer than 20 um and no inner node
+       that floats at an edge.
+     - The crossings record, made by ``make crossings`` on the extracted
+       core.
+   * - signoff writes each extracted npn13G2 with nx alone, so the kit's
+       default selft=1 returns in the extracted core, where the schematic
+       sets selft=0 because the thermal node stalls ngspice near zero
+       current and cold.
+     - Every transient on the extracted core could stop (startup, standby,
+       core_current).
+     - Rows startup, standby_current and core_current were run on the
+       extracted core with selft=1 first, and they ran at every corner.
+       The DC benches need the same gmin stepping with selft=1 and with
+       selft=0 on the extraction. The core is therefore signed off on
+       signoff's own extraction, with no netlist of the project's own.
+     - Rows startup, startup_mismatch, standby_current and core_current on
+       the extracted core, in every sign-off run.
+   * - Once the core has its layout, every bench of the whole circuit
+       simulates the extracted GDS, so a trim-wiring slip patched into the
+       schematic alone changes nothing that is simulated. Under a layout
+       fault only nets labelled in the top cell can be probed, and the
+       planned labels left out the nets that the model probes.
+     - The trim-wiring fault would be no catch.
+     - The layout script labels q1, q2, re and the string's taps t16, t8,
+       t4, t2 and t1 on metal in the top cell, beside the ports. The two
+       trim-wiring fault entries, which patch the schematic and the layout
+       script alike, are not built yet.
+     - LVS of the core for the labels. The fault entries are not built yet
+       and stand in the pending list.
+   * - Each npn13G2 cell of the kit carries its own substrate ring about
+       1.7 um from its N+ area, so moving the ties beside the npn array
+       leaves rule LU.b met and the planned layout fault uncaught.
+     - The layout fault would be no catch.
+     - The fault moves the tie row of the trim switches 25 um down. No other
+       substrate tie lies within 20 um of the switches in the drawn core,
+       so their N+ area then breaks LU.b.
+     - The layout fault in the core's configuration, which signoff's drc
+       catches at five places, one for each switch.
+   * - With V_os taken from the running core at code 16, the model
+       reproduces the transistors at code 16 by construction, and a model
+       that picks its own code can differ from the transistors by a whole
+       step (1.4 to 1.7 %), beyond the 1.5 % limit, at fast_hot's code
+       near 9.
+     - Row model_agreement would test nothing, then fail on quantisation.
+     - Every parameter of the model is to come from a block driven by bench
+       currents of its own, and the model is to be compared at the code
+       that the production trim chose on the transistors.
+     - Row model_agreement at three corners. The model is not built yet.
+   * - The specification asks for LU.b and the wide-metal spacing rules to
+       be measured by a script of the project's own as well. signoff's drc
+       runs both through the kit's deck (LU.b in the latch-up rules, M1.e
+       and M2.e in the metal rules), and the project writes no check that
+       signoff makes.
+     - A part of the specification that the project does not build.
+     - Not built.
+     - The pending list keeps it, with this reason.
+   * - The string's 81 units with a dummy at each end of every row do not
+       fit five rows of 17, and listing dartrim_bias or dartrim_start in
+       the core's analog configuration would fail its row as a block with
+       no layout.
+     - Risk to LVS and to row core_current.
+     - The string is drawn in rows of 17, 17, 16, 16 and 15 units, each
+       ending in a shorted dummy, which LVS drops. The core's configuration
+       lists dartrim_core alone, and bench core includes dartrim_bias,
+       dartrim_start and dartrim_ctl as schematics in its deck.
+     - LVS of the core, and row core_current at three corners.

@@ -83,3 +83,199 @@ Enable edges from a behavioural source
    follows the supply ramp or steps in 100 ns. Both benches then run at
    every corner, with 2.4 nA of standby current at fast_hot and 41 us of
    worst settling at slow_cold and 125 C.
+
+Labels placed at the origin
+===========================
+
+:Seen: In a scratch cell of the layout script, two port labels landed at
+   (0, 0) and LVS reported the ports shorted.
+:Cause: KLayout reads ``DTrans(x, y)`` with two integers as a rotation and
+   mirror code, not as a displacement.
+:Fix: Labels are placed with ``DTrans(DVector(x, y))``.
+
+Latch-up rule LU.a on the PMOS mirror
+=====================================
+
+:Seen: A 20.68 um PMOS finger with a single n-well tie row 22.5 um away
+   failed LU.a in signoff's drc on a scratch cell.
+:Cause: One tie row cannot reach both ends of a 20 um finger.
+:Fix: The PMOS group has tie rows above and below it.
+
+PMOS drain shorted to vdd
+=========================
+
+:Seen: LVS of a scratch cell found a PMOS drain on vdd.
+:Cause: A vertical Metal1 strap that joined the well ties crossed the drain
+   strip.
+:Fix: The well ties are joined through the outer straps of the dummy
+   columns.
+
+pSD.b and EXTB.b on the trim string
+===================================
+
+:Seen: The first DRC of the whole core gave 262 pSD.b and 176 EXTB.b
+   errors along the string.
+:Cause: At a pitch of 2.4 um the heads of neighbouring rppd units leave
+   slivers of pSD and EXTBlock 0.04 um wide.
+:Fix: Every string row is covered by one pSD and one EXTBlock rectangle
+   along its whole length.
+
+Raising vbnc set off the npn abort
+==================================
+
+:Seen: xmb2 lengthened to 19 um, to give M1 and M2 0.209 V of VDS - Vdsat
+   at slow_cold, made bench startup stop with "Timestep too small" in the
+   Q1 array at slow_cold and -40 C, a sign-off corner.
+:Cause: Not isolated beyond the known fragility of the VBIC npn near zero
+   current at the enable edge.
+:Fix: xmb2 stays at 18 um, and M2 keeps 0.1999 V at slow_cold, 0.1 mV short
+   of the plan's 0.2 V, as recorded in the operating point record.
+
+PMOS mirror headroom at both temperature ends
+=============================================
+
+:Seen: With the vbpc diode (xmb6) at 1/16 um, M3 and the PMOS source copies
+   kept 0.14 V of VDS - Vdsat at slow_cold, short of the plan's 0.2 V.
+:Cause: xmb6 runs in strong inversion, and its overdrive about doubles from
+   -40 to 125 C, so the voltage that vbpc leaves M3 grows hot while the
+   room that M4 and M4c share shrinks. No single size of xmb6 gives both
+   M3 at slow_cold and M4c at fast_hot 0.2 V.
+:Fix: xmb6 is 1/21 um. M3 keeps 0.209 V at slow_cold, and M4c keeps
+   0.120 V at fast_hot, where the plan sets no headroom rule. Rows
+   compliance, line_regulation, main_corners and loop_gain stay met at
+   every corner.
+
+Sink mirror headroom through vbnc2
+==================================
+
+:Seen: The operating point record gives the sink mirror (xmnr, xmn0, xmn1)
+   0.115 V of VDS - Vdsat at slow_cold.
+:Cause: The mirror devices are 10/40 um, with a saturation voltage of
+   0.22 V at slow_cold, and vbnc2 from the 1/24 um diode does not leave
+   more. Lengthening xmb4 and xmb5 together to 1/32 um gives the sinks only
+   0.167 V at slow_cold and leaves xmnrc 0.068 V at fast_hot.
+:Fix: None yet. Two more attempts were run through ``make operating``.
+   The sink mirror at 20/20 um gives it 0.196 to 0.199 V at slow_cold but
+   leaves xmnrc in triode at fast_hot (-0.067 V). A shorter vbnc2 diode
+   (xmb4 and xmb5 at 1/12, 1/6 and 1/3 um) lowers vbnc2 at both ends and
+   takes the sinks down to 0.09 V and below at slow_cold. The diode's
+   VGS hardly moves with temperature, while the window between the mirror
+   and its cascode shrinks from 0.60 V at slow_cold to 0.33 V at fast_hot,
+   so a level with a falling temperature coefficient is needed. The sizes
+   are left as they were, and the shortfall is listed in the operating
+   point record. Row compliance at slow_cold (0.0098 %) shows that the
+   sinks hold their current there.
+
+Compliance operating point on the extracted core
+================================================
+
+:Seen: With the core extracted and xmb6 still at 1/16 um, bench compliance
+   at slow_cold stopped with "The operating point could not be simulated
+   successfully" at the start of the source sweep. Dynamic and true gmin
+   stepping and source stepping all failed.
+:Cause: The operating point from the bench's ``.nodeset`` needs gmin
+   stepping at every analysis on the extracted core, and there it found no
+   solution once. The extraction holds 91 floating nodes, one for the body
+   of each rppd unit and dummy, each tied off through 1e15 Ohm.
+:Fix: With xmb6 at 1/21 um the same run converges. Taking selft=0 on the
+   extracted npn units changed neither the gmin stepping nor the run time,
+   so the core is signed off on signoff's own extraction with selft=1.
+
+Start-up abort at ss, passives bcs, 2.7 V, -40 C
+================================================
+
+:Seen: Bench startup stopped with "Timestep too small" at 100.93 us, about
+   0.9 us after the enable edge, with ngspice naming the Q1 unit xq1_0.
+:Cause: The first start-up's weak sink was six 0.5/100 um NMOS in series,
+   whose inner nodes float while the devices are off. At the enable edge
+   the kit's MOS charge model handed channel charge to those nodes, which
+   reached 10 to 27 V on a 2.7 V supply, and Newton failed. ngspice named
+   the first npn whose own convergence test failed. Two 0.3 um PMOS in
+   series on a 10 us ramp put their middle node at -8.5 V at L = 100 um,
+   -0.46 V at 30 um, and showed nothing at 24 um or less.
+:Fix: The new start-up has no device longer than 20 um and no inner node
+   that floats at an edge. The simulator options are unchanged. The
+   crossing now settles in 8.9 us on the schematic. The earlier failure
+   "Enable edge at -40 C" above may have had the same cause.
+
+Enable-switched pull-up string
+==============================
+
+:Seen: A pull-up of twelve 0.3/100 um PMOS in series, switched by enable,
+   pulled sense down by charge sharing at the enable edge. With its gates
+   held at vss instead, the 10 us ramp settled only after 44 us at tt and
+   -40 C, and one run aborted with an inner node at -8 V.
+:Cause: The string's distributed RC delayed the pull-up, and its inner
+   nodes took the charge-model artefact above.
+:Fix: Shorter devices, then no fixed pull-up at all.
+
+Pull-up strings of 34 to 60 devices
+===================================
+
+:Seen: A fixed pull-up of 20 to 40 nA built from 34 to 60 PMOS of 0.3 um
+   at 20 to 24 um met every target, but each operating point took three
+   times the iterations (tempco 58 s against 19 s at tt), the whole
+   sign-off run took 32.6 min on two cores, one of 40 mismatch samples at
+   slow_cold and -40 C aborted in the 10 us ramp, and a variant with an
+   enb switch at its top aborted at the enable edge with an inner node at
+   -14 V.
+:Cause: About 1000 um of channel, modelled as a chain of devices.
+:Fix: The pull-up is a 0.3/20 um copy of M4 in series with a 0.3/20 um
+   device gated by the kick node (22 to 29 nA once settled), and a seed
+   lifts sense on a dead loop.
+
+Narrow kick device
+==================
+
+:Seen: With the kick's current limit in a narrow, long kick device
+   (0.5/25, 0.3/15 and 1/10 um), sense reached only about VDD - 1 V during
+   a ramp, the kick was tens of nA, and slow_cold at -40 C took 44 to
+   52 us.
+:Cause: The limiting device and the sensing gate were the same device.
+:Fix: xmk is 2/1 um, and the current limit moved into the enable device
+   xmke (0.5/20 um), which gives 1.4 to 6.7 uA over the corners.
+
+Pull-up gated by vbn
+====================
+
+:Seen: A pull-up string gated by vbn made the operating point fail during
+   the trim search of bench main at tt and slow_cold.
+:Cause: The pull-up and the sense device then both depend on vbn, which
+   gives the DC solver a second nearly stable state.
+:Fix: Abandoned in favour of the copy of M4.
+
+Seed that stayed on when hot
+============================
+
+:Seen: A seed made of an NMOS on vbp and a PMOS on vbn kept the kick on at
+   fast_hot and 125 C.
+:Cause: Its cut-off threshold, about 1.05 V at fast_hot, lay below the
+   vbp - vbn of a live loop (1.37 V).
+:Fix: The seed is a latch, set low in standby and turned off by M4's
+   current through xmsd2 once the loop or the kick draws current.
+
+Floating node between copy devices
+==================================
+
+:Seen: With two pull-up copy devices in series, both gated by vbp, the
+   node between them floated in standby and reached -1.34 V at the enable
+   edge (fast_hot, -40 C).
+:Cause: Both devices were off in standby.
+:Fix: The lower device's gate sits on the kick node, which is low in
+   standby, so the node between them is held.
+
+Operating point with the new start-up on the extracted core
+===========================================================
+
+:Seen: Bench core failed its operating point at tt, and after a nodeset on
+   the start-up's nodes it failed at slow_cold instead. A sweep of every
+   code at slow_cold failed at codes 8, 16 and 24, with ngspice warning of
+   a singular matrix at nodes of the trim string.
+:Cause: The extracted core holds one floating node for the body of each
+   rppd unit, tied off only through 1e15 Ohm, and the added start-up
+   devices left the solver less margin from its starting point. Changing
+   the nodeset alone moved the failure from code to code.
+:Fix: The simulator options add rshunt=1e14, a 10 fA/V path from every node
+   to ground, which is negligible against the loop's 1 uA and the standby
+   current of about 1 nA. With it every code converged at slow_cold, and the
+   nodeset also covers the start-up's sense, ss, seed and kick nodes.

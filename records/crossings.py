@@ -90,14 +90,15 @@ def write_doc(folder):
         "The three sign-off corners leave out eight crossings of process, passives and supply. "
         "Testbenches main, startup, standby and supply are run at each of them outside CI, with "
         f"the netlists that {SIGNED_OFF} selected when the runs were made. "
-        f"The figures below were written by ``{COMMAND}``, which runs ``signoff sim -j 2 {CONFIGURATION} "
-        f"{' '.join(BENCHES)} --corner NAME`` for each crossing, using {ngspice} and {signoff}. "
+        f"The figures below were written by ``{COMMAND}``, which runs ``signoff sim {CONFIGURATION} "
+        f"{' '.join(BENCHES)} --corner NAME --samples 0`` for each crossing, using {ngspice} and {signoff}. "
         "Neither build records a release date.",
         "",
         "signoff reported the netlists as follows:",
         "",
     ]
     lines += [f"* {source}" for source in sorted(sources)] + [""]
+    lines += ["A listed block that the report does not name as a schematic is simulated from its extracted layout.", ""]
     if dates:
         day = datetime.fromtimestamp(max(dates), timezone.utc).date().isoformat()
         lines += [f"The runs finished on {day}.", ""]

@@ -149,6 +149,21 @@ def mirror_paragraph(runs, found):
     ]
 
 
+SHORTFALLS = [
+    "Other devices under 0.2 V",
+    "=========================",
+    "",
+    "In dartrim_start the sense device xms holds the sense node on ss once the loop runs, and the "
+    "pull-up copy xmp1 sits in series with xmp2, so both run in triode by design. M2 misses the "
+    "0.2 V by a fraction of a millivolt, because a higher vbnc set off the npn abort at the enable "
+    "edge with the first start-up and has not been tried since. The sink mirror of dartrim_out (xmnr, xmn0, xmn1) keeps about 0.12 V at slow_cold, since "
+    "the vbnc2 diode's VGS hardly moves with temperature while the window between the mirror and its "
+    "cascode shrinks from slow_cold to fast_hot. Its current holds, as row compliance at slow_cold "
+    "shows, and the shortfall stands in signoff/pending.",
+    "",
+]
+
+
 def write_doc(folder):
     found = devices()
     output = folder.with_suffix(".txt")
@@ -184,7 +199,7 @@ def write_doc(folder):
         "at fast_hot. Testbench operating first runs the "
         "five-step trim search at 27 C and then takes the operating point at the corner's own "
         f"temperature. The tables were written by ``{COMMAND}``, which runs "
-        f"``signoff sim -j 2 {CONFIGURATION} operating --corner slow_cold,fast_hot --schematic`` "
+        f"``signoff sim {CONFIGURATION} operating --corner slow_cold,fast_hot --schematic`` "
         f"with {ngspice} and {signoff}. Neither build records a release date. signoff reported "
         f"the netlists as follows: {source}.",
         "",
@@ -216,6 +231,7 @@ def write_doc(folder):
         lines += ["The npn units are listed by group.", ""] + npn_rows(found, values) + [""]
 
     lines += mirror_paragraph(runs, found)
+    lines += SHORTFALLS
     if failures:
         lines += ["Failed runs", "===========", ""] + [f"* {failure}" for failure in failures] + [""]
 

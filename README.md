@@ -14,7 +14,7 @@ Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents
                          │                         │ dartrim_bias          │
                          │      vbp ──────────────►│  uncascoded vbp copies: vbnc, vbnc2, vbpc
                          │                         │ dartrim_start         │
-                         │      vbp ◄── kick ──────│  senses a dead loop, pulls vbp down
+                         │ vbn ─►, vbp ◄── kick ───│  senses a dead loop on vbn, pulls vbp down
               vss ───────┴─────────────────────────┴───────────────────────┘
 ```
 
@@ -31,49 +31,80 @@ Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents
 
 The top level is `.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1` in cells/dartrim.spice. It instantiates the five leaf blocks, each in its own file under cells/, and does not include them.
 
+## Start-up
+
+dartrim_start senses the loop on the NMOS side. A 10/20 um NMOS with its gate on vbn, over six npn13G2 units (node ss), pulls the sense node low against a pull-up once M1 conducts. The pull-up is a 0.3/20 um copy of M4 in series with a 0.3/20 um device gated by the kick node, and it carries 22 to 29 nA once the loop has settled. While sense is high, a 2/1 um kick device pulls vbp down through the 0.5/20 um enable device, which limits the kick to 1.4 to 6.7 uA. The kick current lifts ss by about 0.1 V, which holds the release off until the loop carries 10 to 24 % of its nominal current. A dead loop has no current for the pull-up to copy, so a seed latch lifts sense after every supply ramp, and a 0.3/20 um copy of M4 turns the seed off once the loop or the kick draws current. With en low the sense node is held at VDD and the seed is re-armed, so that the kick acts at once on the enable edge. A loop that dies while en stays high on a steady supply is restarted only by the next enable edge or supply ramp.
+
+## Layout
+
+The core is drawn by `layout/dartrim_core.py`, a KLayout script run by `make layout`, from the kit's own devices (the SG13_dev PCells and the npn13G2 cell of sg13g2_pr.gds). It writes build/gds/dartrim_core.gds, which is never committed, and the picture below.
+
+![dartrim_core](doc/dartrim_core.png)
+
+| Part | Floorplan and matching |
+|---|---|
+| npn array (lower left) | 36 cells in a 6 by 6 grid, a 3x3 common centroid of 2x2 groups with Q1's group at the centre, every cell in one orientation, substrate rings tied to vss |
+| trim string (centre) | 81 rppd units in rows of 17, 17, 16, 16 and 15, one orientation, a shorted dummy at each end of every row, each segment's units adjacent |
+| trim switches (right) | five 56/0.6 um switches beside the string's taps, with their own substrate tie row |
+| M1/M2 and cascodes (upper left) | fingers interdigitated ABBA with a dummy finger at each end, sources toward the npn array, tie rows above and below |
+| M3/M4 and cascodes (upper right) | fingers interdigitated ABBA with dummies, in one n-well with tie rows above and below |
+
+The ports and the inner nets q1, q2, re, t16, t8, t4, t2 and t1 are labelled on metal in the top cell. The core is 140 by 77 um (10,767 um2). `signoff run signoff/dartrim_core.toml` checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic, and holds row core_current on the extracted netlist, with dartrim_bias, dartrim_start and dartrim_ctl as schematics beside it. Every bench of signoff/dartrim.toml then simulates the extracted core in place of its schematic. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in one run of `signoff run signoff/dartrim.toml` on the circuits and benches as committed here, with ngspice 45 and the kit's models. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each of the three corners.
+The figures below come from one run of `signoff run signoff/dartrim_core.toml` and one of `signoff run signoff/dartrim.toml`, on the circuits and benches as committed here, with ngspice 45 and the kit's models. dartrim_core is simulated from its extracted layout and the other four blocks from their schematics (signoff marks such rows "met on the schematic", since four blocks have no layout). The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
+| core_current | 0.95 to 1.05 uA | 0.9948 uA | fast_hot (0.9948 to 1.0006 over the corners) |
 | main_typical | 0.95 to 1.05 uA | 0.9968 uA | tt, each output |
-| main_corners | 0.95 to 1.05 uA | 0.9949 uA | fast_hot (0.9949 to 1.0006 over the corners) |
-| iout_trimmed | 0.95 to 1.05 uA | 0.9949 uA | fast_hot |
-| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9866 uA | slow_cold, sample 19 (0.9866 to 1.0115 over 60 samples) |
-| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9866 uA | slow_cold, sample 19 |
-| centre_code | 2 to 29 | 21.96 | slow_cold (9.35 at fast_hot) |
-| centre_code_mismatch | 2 to 29 | 4.03 | fast_hot, sample 10 (4.03 to 25.43 over 60 samples) |
-| line_regulation | under 2 %/V | 0.044 %/V | fast_hot |
+| main_corners | 0.95 to 1.05 uA | 0.9948 uA | fast_hot (0.9948 to 1.0006 over the corners) |
+| iout_trimmed | 0.95 to 1.05 uA | 0.9948 uA | fast_hot |
+| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9838 uA | slow_cold, sample 17 (0.9838 to 1.0135 over 60 samples) |
+| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9838 uA | slow_cold, sample 17 |
+| centre_code | 2 to 29 | 21.97 | slow_cold (9.36 at fast_hot) |
+| centre_code_mismatch | 2 to 29 | 4.85 | fast_hot, sample 19 (4.85 to 25.60 over 60 samples) |
+| line_regulation | under 2 %/V | 0.043 %/V | fast_hot |
 | compliance | under 2 % | 0.0098 % | slow_cold at 2.7 V |
-| supply_current | under 12 uA | 6.75 uA | tt |
-| standby_current | under 100 nA | 2.4 nA | fast_hot at 125 C |
-| startup | under 50 us | 41.0 us | slow_cold at 125 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
+| supply_current | under 12 uA | 6.51 uA | tt |
+| standby_current | under 100 nA | 1.99 nA | fast_hot at 125 C |
+| startup | under 50 us | 9.72 us | slow_cold at -40 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
+| startup_quiet (own row) | under 50 nA | 29.0 nA | fast_hot (21.7 at slow_cold, 24.6 at tt) |
+| startup_mismatch (own row) | under 50 us | 9.92 us | slow_cold at -40 C, sample 7 |
 | loop_gain | under 0.8 | 0.660 | slow_cold |
-| tc_across_codes | under 1 % | 0.41 % | slow_cold |
-| ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7215 | fast_hot (1.7182 to 1.7215) |
+| tc_across_codes | under 1 % | 0.42 % | slow_cold |
+| ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7217 | fast_hot (1.7182 to 1.7217) |
 | model_agreement | under 1.5 % | no figure | the model is not built yet |
 
-The model row has no figure, because the Python model is not built yet. That row and every part of the specification still to be built are listed in signoff/pending, which CI prints.
+Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the model's row, the parts of the specification still to be built and one listed miss of a planted fault stand in signoff/pending, which CI prints. Of the two planted start-up faults, the seed device gated by en is caught by row startup. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss.
+
+`make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
+
+On 8 cores the two sign-off runs that gave these figures took 20 min 36 s together (150 CPU-minutes), most of it in the 20-sample mismatch runs of the trim and startup benches on the extracted core.
 
 ## Tools
 
 The project needs these on the machine:
 
-- `signoff`, the sign-off command. It runs the benches over the corners and mismatch samples and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- `signoff`, the sign-off command. It runs the benches over the corners and mismatch samples, checks the drawn core in DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (the kit's OSDI models are loaded by signoff).
+- KLayout's Python module with the kit's PCells, in the Python of `PYTHON_EXE` (default /opt/eda/bin/python3), for `make layout`.
 - Python 3.11. pytest comes from pip.
 
 ## Use
 
-Set-up and the two everyday commands:
+Set-up and the everyday commands:
 
 ```
-make main    # the whole IP at the typical corner, trim search and the four outputs
-make test    # installs pytest and runs the trim, bench and length tests
+make layout     # draws the core into build/gds and renders doc/dartrim_core.png
+make main       # the whole IP at the typical corner, trim search and the four outputs
+make test       # installs pytest and runs the trim, bench and length tests
+make crossings  # the eight crossings, written to doc/crossings.rst (not in CI)
+make operating  # every device's operating point, written to doc/operating_point.rst (not in CI)
 ```
 
-`make signoff` runs every configuration in signoff/ in full, as CI does with `.ci/run`.
+`make signoff` draws the core and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
 
 ## Production trim
 
@@ -96,6 +127,8 @@ A garbled or incomplete record ends the program with exit code 2. The trim bench
 | cells | one hand-written SPICE subcircuit a block, and the top level |
 | benches | plain ngspice decks for the rows of the specification, and their shared fixture and control steps |
 | dartrim | the production trim and the trim bench |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the script that draws the core, and the one that renders its picture |
+| records | the configurations and scripts of the crossings and operating-point records |
+| signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc | the design review table and the notes on design failures |
+| doc | the design review table, the notes on design failures, the crossings and operating-point records, and the picture of the core |
