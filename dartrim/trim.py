@@ -4,13 +4,10 @@ import re
 import sys
 from dataclasses import dataclass
 
-OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
+from dartrim.model import HIGHEST_CODE, LOWEST_CODE, OUTPUTS, STRING_UNITS, binary_units, law_current
 
 TARGET = 1.00
-LOWEST_CODE = 0
-HIGHEST_CODE = 31
 RECORD_CODE = 16
-RESISTOR_UNITS = 81
 
 END_TOLERANCE = 0.04
 VERIFY_LOW = 0.95
@@ -31,10 +28,6 @@ class TrimResult:
     computed: float
     mean: float
     reason: str
-
-
-def predicted_current(current, code_from, code_to):
-    return current * (RESISTOR_UNITS - code_from) / (RESISTOR_UNITS - code_to)
 
 
 def parse_record(text):
@@ -115,7 +108,8 @@ def _checked(currents):
 def compute_code(currents_at_16):
     currents = _checked(currents_at_16)
     mean = sum(currents.values()) / len(OUTPUTS)
-    computed = RESISTOR_UNITS - (RESISTOR_UNITS - RECORD_CODE) * mean / TARGET
+    # the code at which the model's binary law brings the mean to the target
+    computed = STRING_UNITS - binary_units(RECORD_CODE) * mean / TARGET
 
     # halves round up, toward the higher current
     code = math.floor(computed + 0.5)
@@ -123,7 +117,7 @@ def compute_code(currents_at_16):
         return TrimResult(True, code, computed, mean, "")
 
     end = LOWEST_CODE if code < LOWEST_CODE else HIGHEST_CODE
-    predicted = predicted_current(mean, RECORD_CODE, end)
+    predicted = law_current(mean, RECORD_CODE, end)
     error = abs(predicted - TARGET) / TARGET
 
     # a prediction exactly on the 4 % edge counts as inside
