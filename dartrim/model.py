@@ -165,3 +165,95 @@ def current(parameters, output, temp, vdd, code):
 
 def mean_current(parameters, temp, vdd, code):
     return sum(current(parameters, name, temp, vdd, code) for name in OUTPUTS) / len(OUTPUTS)
+
+
+# fits from block simulations, each block driven by bench currents of its own
+
+def _series(temps, values, name):
+    temps = [float(temp) for temp in temps]
+    values = [float(value) for value in values]
+    if len(temps) != len(values):
+        raise ValueError(f"{name}: {len(temps)} temperatures against {len(values)} values")
+    if len(temps) < 3:
+        raise ValueError(f"{name}: at least three temperatures are needed")
+    for value in temps + values:
+        _number(name, value)
+    if max(temps) - min(temps) < 50:
+        raise ValueError(f"{name}: temperatures span under 50 K")
+    return temps, values
+
+
+def _polynomial(temps, values, degree):
+    # least squares in powers of (T - 27)
+    import numpy
+
+    steps = numpy.array(temps) - REFERENCE_TEMP
+    matrix = numpy.vstack([steps**power for power in range(degree + 1)]).T
+    coefficients, *_ = numpy.linalg.lstsq(matrix, numpy.array(values), rcond=None)
+    return [float(value) for value in coefficients]
+
+
+def fit_emission(temps, dvbe):
+    temps, dvbe = _series(temps, dvbe, "delta-VBE")
+    ratios = [value / (thermal_voltage(temp) * math.log(DENSITY)) for temp, value in zip(temps, dvbe)]
+    constant, slope = _polynomial(temps, ratios, 1)
+    return constant, slope / constant
+
+
+def fit_unit(temps, resistances):
+    temps, resistances = _series(temps, resistances, "unit resistance")
+    constant, linear, square = _polynomial(temps, resistances, 2)
+    return constant, linear / constant, square / constant
+
+
+def fit_switches(temps, sums):
+    temps, sums = _series(temps, sums, "switch resistance")
+    constant, linear, square = _polynomial(temps, sums, 2)
+    return linear / constant, square / constant
+
+
+# segment taps from the top: bit 4's segment lies between t16 and t8, bit 0's between t1 and vss
+SEGMENTS = (("t1", None), ("t2", "t1"), ("t4", "t2"), ("t8", "t4"), ("t16", "t8"))
+
+
+def segment_switches(taps, current):
+    # at code 31 every segment is shorted, so the drop across its taps is its switch in
+    # parallel with the segment
+    switches = []
+    for upper, lower in SEGMENTS:
+        drop = taps[upper] - (taps[lower] if lower else 0.0)
+        switches.append(drop / current)
+    return tuple(switches)
+
+
+def fit_weights(string, switches, unit):
+    # string maps the codes 0 and 2^bit to the string's resistance; a set bit removes its
+    # segment and adds its closed switch, so the weight in units is
+    # (R(0) - R(2^bit) + switch) / r_u
+    weights = []
+    for bit in range(BITS):
+        if 0 not in string or 2**bit not in string:
+            raise ValueError(f"string resistance at code {2**bit} or 0 missing")
+        weights.append((string[0] - string[2**bit] + switches[bit]) / unit)
+    return tuple(weights)
+
+
+def fit_offset(pair_offset, mirror_error, nf, temp):
+    # the loop holds I1 = (1 + e) I2, so the npn pair sees a density of 8 (1 + e) and the
+    # gates of m1 and m2 differ by the pair's own offset at those currents
+    return pair_offset + nf * thermal_voltage(temp) * math.log(1 + mirror_error)
+
+
+def fit_outputs(supplies, currents, reference):
+    import numpy
+
+    gains = {}
+    slopes = []
+    for name in OUTPUTS:
+        values = currents[name]
+        if len(values) != len(supplies) or len(supplies) < 3:
+            raise ValueError(f"{name}: supply sweep incomplete")
+        slope, intercept = numpy.polyfit(numpy.array(supplies) - REFERENCE_VDD, values, 1)
+        gains[name] = float(intercept) / reference
+        slopes.append(float(slope) / float(intercept))
+    return gains, sum(slopes) / len(slopes)
