@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating
+.PHONY: main test layout signoff check clean crossings operating curves
 
 # the whole ip at the typical corner
 main:
@@ -43,6 +43,20 @@ operating:
 	signoff sim -j $(JOBS) records/operating.toml operating --corner slow_cold,fast_hot --schematic \
 		--out build/records/operating > build/records/operating.txt 2>&1 || true
 	$(PYTHON) records/operating.py doc build/records/operating
+
+# the model's parameters at tt, as the model bench writes them
+MODEL_PARAMETERS ?= build/records/model/spec/model/tt_temp_27/model.json
+
+curves: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) records/plots.py check $(MODEL_PARAMETERS)
+	rm -rf build/records/curves
+	mkdir -p build/records/curves
+	signoff sim -j 2 records/curves.toml curve_temperature --corner tt,slow_cold,fast_hot --samples 0 \
+		--out build/records/curves/temperature > build/records/curves/temperature.txt 2>&1 || true
+	signoff sim -j 2 records/curves.toml curve_supply curve_code curve_startup noise --corner tt --samples 0 \
+		--out build/records/curves/tt > build/records/curves/tt.txt 2>&1 || true
+	$(PYTHON) records/plots.py draw build/records/curves $(MODEL_PARAMETERS)
 
 clean:
 	rm -rf build .pytest_cache

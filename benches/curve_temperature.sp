@@ -1,0 +1,40 @@
+* dartrim curve_temperature: each output from -40 to 125 C at the trim search's code
+.include ../cells/dartrim.spice
+.include drive.spice
+.include loads.spice
+.include nodeset.spice
+.param code=16
+
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+vsupply vsupply 0 {vdd}
+eenable enable 0 vsupply 0 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+.include search.spice
+dc temp 27 27 1
+echo "trim_code = $code"
+.include now.spice
+.include alive.spice
+
+* 1 C steps, so that -40, 27 and 125 C are indices 0, 67 and 165
+dc temp -40 125 1
+let isnk0_ua = i(vmsnk0) * 1e6
+let isnk1_ua = i(vmsnk1) * 1e6
+let isrc0_ua = i(vmsrc0) * 1e6
+let isrc1_ua = i(vmsrc1) * 1e6
+wrdata curve_temperature.txt isnk0_ua isnk1_ua isrc0_ua isrc1_ua
+let mean_ua = (isnk0_ua + isnk1_ua + isrc0_ua + isrc1_ua) / 4
+let cold_ua = mean_ua[0]
+let room_ua = mean_ua[67]
+let hot_ua = mean_ua[165]
+let ratio = hot_ua / cold_ua
+if $alive
+  print cold_ua
+  print room_ua
+  print hot_ua
+  print ratio
+end
+.endc
+.end

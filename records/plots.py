@@ -1,0 +1,237 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from runs import ROOT, abort_message, figures, netlists, run_folder, signoff_output
+
+sys.path.insert(0, str(ROOT))
+from dartrim.model import OUTPUTS, REFERENCE_VDD, Parameters, current
+
+COMMAND = "make curves"
+DOC = ROOT / "doc"
+CORE = "dartrim_core"
+TEMPERATURE_CORNERS = ["tt", "slow_cold", "fast_hot"]
+MODEL_CORNER = "tt"
+
+# every run that the plots read: group folder, bench, corner and the files it wrote
+RUNS = [
+    ("temperature", "curve_temperature", corner, ["curve_temperature.txt"]) for corner in TEMPERATURE_CORNERS
+] + [
+    ("tt", "curve_supply", "tt", ["curve_supply.txt"]),
+    ("tt", "curve_code", "tt", ["curve_code.txt"]),
+    ("tt", "curve_startup", "tt", ["curve_startup_ramp.txt", "curve_startup_enable.txt"]),
+    ("tt", "noise", "tt", ["noise_isnk0.txt", "noise_isrc0.txt"]),
+]
+
+WIDTH_IN = 6.4
+HEIGHT_IN = 4.2
+DPI = 100
+NOTE_SIZE = 7
+SOURCE = f"Transistors, extracted core, {COMMAND}"
+
+
+class CurveError(Exception):
+    pass
+
+
+def load_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"model parameters {path} not found; signoff sim signoff/dartrim.toml model "
+                         f"--corner {MODEL_CORNER} --out build/records/model writes them")
+    try:
+        parameters = Parameters.load(path)
+    except (OSError, ValueError, TypeError) as error:
+        raise CurveError(f"model parameters {path}: {error}") from error
+    if parameters.corner != MODEL_CORNER:
+        raise CurveError(f"model parameters {path} are fitted at {parameters.corner}, not {MODEL_CORNER}")
+    return parameters
+
+
+def read_columns(path):
+    """A wrdata file written with wr_vecnames and wr_singlescale, as a column for each name."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise CurveError(f"{path} holds no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise CurveError(f"{path} line {number} has {len(words)} values for {len(names)} names")
+        try:
+            for name, word in zip(names, words):
+                columns[name].append(float(word))
+        except ValueError as error:
+            raise CurveError(f"{path} line {number}: {error}") from error
+    return columns
+
+
+def collect(folder):
+    """Each run's folder and trim code, after checking that it finished on the extracted core."""
+    found = {}
+    for group, bench, corner, files in RUNS:
+        output = folder / f"{group}.txt"
+        if not output.is_file():
+            raise CurveError(f"{output} not found; signoff sim left no output")
+        schematics = netlists(output)
+        if schematics is None or CORE in schematics:
+            raise CurveError(f"{output} does not show {CORE} simulated from its extracted layout")
+        runs, _ = signoff_output(output)
+        said = runs.get((bench, corner, None))
+        if said is None:
+            raise CurveError(f"{bench} at {corner}: no run in {output}")
+        if abort_message(said):
+            raise CurveError(f"{bench} at {corner} aborted: {abort_message(said)}")
+        place = folder / group / run_folder(bench, corner, None)
+        for name in files:
+            if not (place / name).is_file():
+                raise CurveError(f"{bench} at {corner} wrote no {name}")
+        codes = figures(place / "run.log", {"trim_code"}).get("trim_code", [])
+        found[(bench, corner)] = {"folder": place, "code": int(codes[0]) if codes else None}
+    return found
+
+
+def mean_of_outputs(columns):
+    return [sum(values) / len(values) for values in zip(*(columns[f"{name}_ua"] for name in OUTPUTS))]
+
+
+def note(axes, text):
+    axes.text(0.99, 0.02, text, transform=axes.transAxes, ha="right", va="bottom", fontsize=NOTE_SIZE,
+              color="0.3")
+
+
+def save(figure, name):
+    path = DOC / name
+    figure.savefig(path, dpi=DPI, metadata={"Software": None, "Source": f"records/plots.py, {COMMAND}"})
+    plt.close(figure)
+    print(f"{path.relative_to(ROOT)}: {path.stat().st_size} bytes")
+
+
+def temperature_plot(found, parameters):
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    for corner in TEMPERATURE_CORNERS:
+        run = found[("curve_temperature", corner)]
+        columns = read_columns(run["folder"] / "curve_temperature.txt")
+        axes.plot(columns["temp-sweep"], mean_of_outputs(columns), label=f"{corner}, code {run['code']}")
+
+    code = found[("curve_temperature", MODEL_CORNER)]["code"]
+    if code is None:
+        raise CurveError("curve_temperature at tt printed no trim code")
+    columns = read_columns(found[("curve_temperature", MODEL_CORNER)]["folder"] / "curve_temperature.txt")
+    temps = columns["temp-sweep"]
+    model = [sum(current(parameters, name, temp, REFERENCE_VDD, code) for name in OUTPUTS) / len(OUTPUTS) * 1e6
+             for temp in temps]
+    deviation = max(abs(fitted / simulated - 1) for fitted, simulated in zip(model, mean_of_outputs(columns)))
+    axes.plot(temps, model, "k--", label=f"model, {MODEL_CORNER}, code {code}")
+
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Mean of the four outputs (uA)")
+    axes.set_title("Output current against temperature")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    note(axes, f"{SOURCE}, trim search's code at each corner\n"
+               f"model: the model bench's parameters at {MODEL_CORNER}, at most {deviation * 100:.2f}% "
+               f"from the transistors at {MODEL_CORNER}")
+    save(figure, "curve_temperature.png")
+
+
+def supply_plot(found):
+    run = found[("curve_supply", "tt")]
+    columns = read_columns(run["folder"] / "curve_supply.txt")
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    for name in OUTPUTS:
+        style = "-" if name.startswith("isnk") else "--"
+        axes.plot(columns["v-sweep"], columns[f"{name}_ua"], style, label=name)
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("Output current (uA)")
+    axes.set_title(f"Output current against supply, tt, 27 C, code {run['code']}")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.ticklabel_format(axis="y", useOffset=False)
+    note(axes, f"{SOURCE}, each output on its next stage")
+    save(figure, "curve_supply.png")
+
+
+def code_plot(found):
+    run = found[("curve_code", "tt")]
+    columns = read_columns(run["folder"] / "curve_code.txt")
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    axes.plot(columns["code"], mean_of_outputs(columns), "o-", markersize=3)
+    axes.axhline(1.0, color="0.6", linewidth=0.8)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Mean of the four outputs (uA)")
+    axes.set_title("Output current against trim code, tt, 27 C")
+    axes.grid(True, alpha=0.3)
+    note(axes, SOURCE)
+    save(figure, "curve_code.png")
+
+
+def startup_plot(found):
+    run = found[("curve_startup", "tt")]
+    figure, axes = plt.subplots(2, 2, figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained", sharex="col",
+                                gridspec_kw={"height_ratios": [1, 2]})
+    cases = [("curve_startup_ramp.txt", "10 us supply ramp"), ("curve_startup_enable.txt", "enable edge")]
+    for column, (name, label) in enumerate(cases):
+        data = read_columns(run["folder"] / name)
+        time_us = [value * 1e6 for value in data["time"]]
+        axes[0][column].plot(time_us, data["vdd_v"], label="vdd")
+        axes[0][column].plot(time_us, data["en_v"], "--", label="en")
+        axes[0][column].set_title(label, fontsize=9)
+        for output in OUTPUTS:
+            style = "-" if output.startswith("isnk") else "--"
+            axes[1][column].plot(time_us, data[f"{output}_ua"], style, label=output)
+        axes[1][column].set_xlabel("Time (us)")
+        for row in axes:
+            row[column].grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("V")
+    axes[1][0].set_ylabel("Output current (uA)")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    axes[1][0].legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"Start-up at tt, 27 C, code {run['code']}\n{SOURCE}", fontsize=9)
+    save(figure, "curve_startup.png")
+
+
+def noise_plot(found):
+    run = found[("noise", "tt")]
+    totals = figures(run["folder"] / "run.log", {"isnk0_rms_pa", "isrc0_rms_pa"})
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    for output in ("isnk0", "isrc0"):
+        data = read_columns(run["folder"] / f"noise_{output}.txt")
+        if f"{output}_rms_pa" not in totals:
+            raise CurveError(f"noise at tt printed no {output}_rms_pa")
+        total = totals[f"{output}_rms_pa"][0]
+        axes.loglog(data["frequency"], data["spectrum_pa_rthz"], label=f"{output}, {total:.0f} pA rms")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Current noise (pA/sqrt(Hz))")
+    axes.set_title(f"Output current noise, tt, 27 C, code {run['code']}")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8, title="rms from 0.1 Hz to 100 kHz", title_fontsize=8)
+    note(axes, f"{SOURCE}, .noise")
+    save(figure, "curve_noise.png")
+
+
+def main(arguments):
+    if len(arguments) == 2 and arguments[0] == "check":
+        load_parameters(arguments[1])
+        return 0
+    if len(arguments) == 3 and arguments[0] == "draw":
+        parameters = load_parameters(arguments[2])
+        found = collect(Path(arguments[1]).resolve())
+        temperature_plot(found, parameters)
+        supply_plot(found)
+        code_plot(found)
+        startup_plot(found)
+        noise_plot(found)
+        return 0
+    sys.exit("usage: plots.py check PARAMETERS | draw FOLDER PARAMETERS")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except CurveError as error:
+        sys.exit(f"plots: {error}")
