@@ -190,7 +190,7 @@ def startup_plot(found):
     axes[0][0].set_ylabel("V")
     axes[1][0].set_ylabel("Output current (uA)")
     axes[0][0].legend(fontsize=7, loc="lower right")
-    axes[1][0].legend(fontsize=7, loc="lower right")
+    axes[1][0].legend(fontsize=7, loc="upper right")
     figure.suptitle(f"Start-up at tt, 27 C, code {run['code']}\n{SOURCE}", fontsize=9)
     save(figure, "curve_startup.png")
 
