@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating curves
+.PHONY: main test layout signoff check clean crossings operating curves model
 
 # the whole ip at the typical corner
 main:
@@ -47,7 +47,18 @@ operating:
 # the model's parameters at tt, as the model bench writes them
 MODEL_PARAMETERS ?= build/records/model/spec/model/tt_temp_27/model.json
 
-curves: layout
+# the model fitted at the three corners, for the records that use it
+model: layout
+	rm -rf build/records/model
+	mkdir -p build/records
+	signoff sim -j 3 signoff/dartrim.toml model --corner tt,slow_cold,fast_hot --samples 0 \
+		--out build/records/model > build/records/model.txt 2>&1 || true
+	cat build/records/model.txt
+	for corner in tt slow_cold fast_hot; do \
+		test -f build/records/model/spec/model/$${corner}_temp_27/model.json || exit 1; \
+	done
+
+curves: model
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) records/plots.py check $(MODEL_PARAMETERS)
 	rm -rf build/records/curves

@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,8 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dartrim import model  # noqa: E402
-from dartrim.bench import BenchError, check_log, deck_text, parse_sweep  # noqa: E402
 from dartrim.trim import RECORD_CODE, compute_code  # noqa: E402
+from session import BenchError, Session  # noqa: E402
 
 FORCED = 1e-6
 PAIR_SPAN = 0.015
@@ -17,116 +16,72 @@ PAIR_STEP = 0.0005
 SUPPLY_SWEEP = (2.7, 3.6, 0.05)
 COLD, HOT = -40, 125
 TAP_NAMES = ("re", "t16", "t8", "t4", "t2", "t1")
-TIMEOUT = 1200
 AMMETERS = ("vmsnk0", "vmsnk1", "vmsrc0", "vmsrc1")
 
+CIRCUITS = {
+    "array": ("npn array and trim string", ["drive.spice", "fixture_array.spice"], 0),
+    "mirrors": (
+        "pmos mirror, output block and m1/m2 pair",
+        ["drive.spice", "loads.spice", "fixture_mirrors.spice"],
+        RECORD_CODE,
+    ),
+    "whole": ("the whole ip", ["whole.spice"], RECORD_CODE),
+}
 
-def circuit(title, header, netlist, fixture, code):
-    lines = [
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'benches/drive.spice'}",
-    ]
-    if "mirrors" in fixture:
-        lines.append(f".include {ROOT / 'benches/loads.spice'}")
-    lines += [f".include {ROOT / 'benches' / fixture}", f".param code={code}", ".end", ""]
+
+def circuit(title, header, netlist, includes, code):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'benches' / name}" for name in includes]
+    lines += [f".param code={code}", ".end", ""]
     return "\n".join(lines)
 
 
-def control(folder):
+def measure(session, folder):
     taps = " ".join(f"v(xcore.{name})" for name in TAP_NAMES)
-    singles = "\n".join(
-        f"""alterparam code = {2**bit}
-reset
-op
-let drop = v(xcore.re)
-echo "string {2**bit} $&drop"
-"""
-        for bit in range(model.BITS)
-    )
     outputs = " ".join(f"i({name})" for name in AMMETERS)
     low, high, step = SUPPLY_SWEEP
 
-    # every block in its own circuit of the one session; values pass between them as variables
-    return f"""* dartrim model: block fixtures, then the whole ip at every code
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-optran 1 1 1 0 0 0
+    session.run("set wr_singlescale", "set wr_vecnames", f"source {folder / 'array.cir'}")
+    for code, columns in ((0, f"v(xcore.q1) v(xcore.q2) {taps}"), (model.HIGHEST_CODE, taps)):
+        session.run(
+            f"alterparam code = {code}",
+            "reset",
+            f"dc temp {COLD} {HOT} 1",
+            f"wrdata {folder / f'array{code}.txt'} {columns}",
+        )
 
-source {folder / 'array.cir'}
-alterparam code = 0
-reset
-dc temp {COLD} {HOT} 1
-wrdata {folder / 'array0.txt'} v(xcore.q1) v(xcore.q2) {taps}
-alterparam code = 31
-reset
-dc temp {COLD} {HOT} 1
-wrdata {folder / 'array31.txt'} {taps}
-{singles}
-alterparam code = 0
-reset
-op
-let drop = v(xcore.re)
-echo "string 0 $&drop"
-let base = v(xcore.q1)
-set base = "$&base"
+    string = {}
+    for code in [0] + [2**bit for bit in range(model.BITS)]:
+        session.run(f"alterparam code = {code}", "reset", "op")
+        (drop,) = session.values("string", "v(xcore.re)")
+        string[code] = drop / FORCED
+    (base,) = session.values("base", "v(xcore.q1)")
 
-source {folder / 'mirrors.cir'}
-alter vq1 = $base
-alter vq2 = $base
-op
-let gate = v(pair_vbn)
-set gate = "$&gate"
-alter vmirrorcopy = $gate
-alter vpaircopy = $gate
-op
-let copy = i(vmirrorcopy)
-echo "mirror $base $gate $&copy"
-let low = $base - {PAIR_SPAN}
-let high = $base + {PAIR_SPAN}
-dc vq2 $&low $&high {PAIR_STEP}
-wrdata {folder / 'pair.txt'} i(vpaircopy)
-alter vq2 = $base
-dc vsupply {low} {high} {step}
-wrdata {folder / 'mirror.txt'} {outputs}
+    # the pair's m1 first sets the gate voltage at which both copies of m3 are held
+    session.run(f"source {folder / 'mirrors.cir'}", f"alter vq1 = {base}", f"alter vq2 = {base}", "op")
+    (gate,) = session.values("gate", "v(pair_vbn)")
+    session.run(f"alter vmirrorcopy = {gate}", f"alter vpaircopy = {gate}", "op")
+    (copy,) = session.values("copy", "i(vmirrorcopy)")
+    session.run(
+        f"dc vq2 {base - PAIR_SPAN} {base + PAIR_SPAN} {PAIR_STEP}",
+        f"wrdata {folder / 'pair.txt'} i(vpaircopy)",
+    )
+    session.run(
+        f"alter vq2 = {base}",
+        f"dc vsupply {low} {high} {step}",
+        f"wrdata {folder / 'mirror.txt'} {outputs}",
+    )
 
-source {folder / 'whole.cir'}
-.endc
-.end
-"""
+    # the transistors trimmed as in production: code 16, the law's code, then that code
+    session.run(f"source {folder / 'whole.cir'}", "op")
+    record = dict(zip(model.OUTPUTS, session.values("record", *[f"i({name})" for name in AMMETERS])))
+    result = compute_code({name: 1e6 * value for name, value in record.items()})
+    if not result.accepted:
+        raise BenchError(f"production trim rejected the part: {result.reason}")
+    session.run(f"alterparam code = {result.code}", "reset", "op")
+    trimmed = session.values("trimmed", *[f"i({name})" for name in AMMETERS])
 
-
-def run_ngspice(deck, folder, name):
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    error_path = folder / f"{name}.err"
-    deck_path.write_text(deck, encoding="utf-8")
-
-    try:
-        with open(log_path, "w") as log, open(error_path, "w") as errors:
-            finished = subprocess.run(
-                ["ngspice", "-b", str(deck_path)],
-                cwd=folder,
-                stdin=subprocess.DEVNULL,
-                stdout=log,
-                stderr=errors,
-                timeout=TIMEOUT,
-            )
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT} s, see {folder}") from None
-    except OSError as error:
-        raise BenchError(f"ngspice did not start: {error}") from None
-
-    if finished.returncode != 0:
-        raise BenchError(f"ngspice exited with {finished.returncode}, see {folder}")
-
-    check_log(error_path.read_text(encoding="utf-8", errors="replace"), error_path.name)
-    log_text = log_path.read_text(encoding="utf-8", errors="replace")
-    check_log(log_text)
-    return log_text
+    return string, base, gate, copy, result.code, dict(zip(model.OUTPUTS, trimmed))
 
 
 def read_table(path, columns):
@@ -152,24 +107,6 @@ def read_table(path, columns):
     return [list(column) for column in zip(*data)]
 
 
-def tagged(log_text, tag, fields):
-    found = {}
-    for line in log_text.splitlines():
-        words = line.split()
-        if not words or words[0] != tag:
-            continue
-        if len(words) != fields + 1:
-            raise BenchError(f"log: {line.strip()!r} has {len(words) - 1} fields")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise BenchError(f"log: {line.strip()!r} is not numbers") from None
-        found[len(found)] = values
-    if not found:
-        raise BenchError(f"log: no {tag} line")
-    return list(found.values())
-
-
 def crossing(xs, ys, target):
     for index in range(len(xs) - 1):
         low, high = ys[index] - target, ys[index + 1] - target
@@ -180,7 +117,7 @@ def crossing(xs, ys, target):
     raise BenchError(f"mirror output never crosses {target:g} A in the pair's sweep")
 
 
-def fit(folder, log_text, corner, temp, vdd):
+def fit(folder, corner, string, base, copy):
     array0 = read_table(folder / "array0.txt", 2 + len(TAP_NAMES))
     temps, q1, q2, re = array0[0], array0[1], array0[2], array0[3]
     dvbe = [base1 - base2 + emitter for base1, base2, emitter in zip(q1, q2, re)]
@@ -203,11 +140,9 @@ def fit(folder, log_text, corner, temp, vdd):
     nearest = min(switches_by_temp, key=lambda item: abs(item[0] - model.REFERENCE_TEMP))
     switch_ohm = nearest[1]
 
-    string = {int(code): drop / FORCED for code, drop in tagged(log_text, "string", 2)}
     unit_at_reference = string[0] / model.STRING_UNITS
     weights = model.fit_weights(string, switch_ohm, unit_at_reference)
 
-    base, gate, copy = tagged(log_text, "mirror", 3)[-1]
     mirror_error = copy / FORCED - 1
     pair = read_table(folder / "pair.txt", 1)
     held = crossing(pair[0], pair[1], FORCED)
@@ -249,28 +184,15 @@ def run():
     except ValueError as error:
         raise BenchError(f"corner setting: {error}") from None
 
-    fixtures = {
-        "array": ("npn array and trim string", "fixture_array.spice", 0),
-        "mirrors": ("pmos mirror, output block and m1/m2 pair", "fixture_mirrors.spice", RECORD_CODE),
-    }
-    for name, (title, fixture, code) in fixtures.items():
-        (folder / f"{name}.cir").write_text(circuit(title, header, netlist, fixture, code))
-    (folder / "whole.cir").write_text(deck_text(header, netlist, ROOT))
+    for name, (title, includes, code) in CIRCUITS.items():
+        (folder / f"{name}.cir").write_text(circuit(title, header, netlist, includes, code))
 
-    log_text = run_ngspice(control(folder), folder, "model")
-    parameters, mirror_error = fit(folder, log_text, corner, temp, vdd)
+    with Session(folder, "model") as session:
+        string, base, gate, copy, code, measured = measure(session, folder)
+    parameters, mirror_error = fit(folder, corner, string, base, copy)
     parameters.save(folder / "model.json")
 
-    # the transistors' trimmed current, at the code that the production trim picks from code 16
-    sweep = parse_sweep(log_text)
-    table = {code: {name: 1e6 * value for name, value in currents.items()}
-             for code, currents in sweep.items()}
-    result = compute_code(table[RECORD_CODE])
-    if not result.accepted:
-        raise BenchError(f"production trim rejected the part: {result.reason}")
-    code = result.code
-
-    return parameters, mirror_error, code, table[code], temp, vdd
+    return parameters, mirror_error, code, measured, temp, vdd
 
 
 def main():
@@ -299,9 +221,10 @@ def main():
 
     for name in model.OUTPUTS:
         predicted = 1e6 * model.current(parameters, name, temp, vdd, code)
-        print(f"transistors_ua = {measured[name]:.5f}")
+        print(f"transistors_ua = {1e6 * measured[name]:.5f}")
         print(f"model_ua = {predicted:.5f}")
-        print(f"error_pct = {100 * abs(predicted - measured[name]) / measured[name]:.4f}")
+        actual = 1e6 * measured[name]
+        print(f"error_pct = {100 * abs(predicted - actual) / actual:.4f}")
     return 0
 
 
