@@ -257,3 +257,19 @@ def fit_outputs(supplies, currents, reference):
         gains[name] = float(intercept) / reference
         slopes.append(float(slope) / float(intercept))
     return gains, sum(slopes) / len(slopes)
+
+
+# output current noise, carried as figures and not computed: .noise on the transistors at tt,
+# 27 C, code 16, extracted core, bench noise of make curves (isnk0 stands for both sinks and
+# isrc0 for both sources); amperes per root hertz at 10 Hz and 10 kHz, amperes rms over
+# 0.1 Hz to 100 kHz
+NOISE = {
+    "sink": {"density_10hz": 14.72e-12, "density_10khz": 1.433e-12, "rms": 390.9e-12},
+    "source": {"density_10hz": 14.37e-12, "density_10khz": 1.370e-12, "rms": 370.9e-12},
+}
+
+
+def output_noise(output):
+    if output not in OUTPUTS:
+        raise ValueError(f"unknown output {output!r}")
+    return NOISE["sink" if output.startswith("isnk") else "source"]

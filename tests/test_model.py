@@ -199,3 +199,12 @@ def test_code_outside_range_fails():
         model.loop_current(parameters(), 27, 32)
     with pytest.raises(TypeError):
         model.loop_current(parameters(), 27, 16.0)
+
+
+def test_noise_figures_by_output():
+    assert model.output_noise("isnk1") is model.NOISE["sink"]
+    assert model.output_noise("isrc1") is model.NOISE["source"]
+    for figures in model.NOISE.values():
+        assert figures["density_10hz"] > figures["density_10khz"] > 0
+    with pytest.raises(ValueError):
+        model.output_noise("vbp")
