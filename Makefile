@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating curves model
+.PHONY: main test layout signoff check clean crossings operating curves model characteristics
 
 # the whole ip at the typical corner
 main:
@@ -68,6 +68,11 @@ curves: model
 	signoff sim -j 2 records/curves.toml curve_supply curve_code curve_startup noise --corner tt --samples 0 \
 		--out build/records/curves/tt > build/records/curves/tt.txt 2>&1 || true
 	$(PYTHON) records/plots.py draw build/records/curves $(MODEL_PARAMETERS)
+
+# the datasheet's electrical characteristics from the values of the last signoff run;
+# COMMIT names the commit that run was made on
+characteristics:
+	$(PYTHON) records/characteristics.py build/signoff/dartrim/spec/values.csv $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,229 @@
+=======
+dartrim
+=======
+
+dartrim is a trimmed PTAT bias-current reference for IHP SG13G2, built as a hard macro. It gives two cascoded 1.00 uA sinks and two cascoded 1.00 uA sources, proportional to absolute temperature, from a supply of 2.7 to 3.6 V over -40 to 125 C. An enable input powers it down, and a five-bit static trim code, set once in production, centres the outputs. It is meant for the housekeeping blocks of a power-management chip that idles at tens of microwatts.
+
+Operation
+=========
+
+Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents, which an NMOS pair and a PMOS mirror with wide-swing cascodes enforce. At a current density ratio of 8, the VBE difference nf VT ln 8 (54.8 mV at 27 C) stands across a string of rppd units in the emitters of Q2, so the loop current is nf VT ln(8)/R. PMOS copies of the loop current give the two sources, and an NMOS mirror fed by a further copy gives the two sinks. The cascode gates are biased from uncascoded copies of the PMOS mirror, so they are biased as soon as the loop carries current.
+
+The string holds 81 identical units, of which 50 are fixed and 31 form segments of 1, 2, 4, 8 and 16 units. Each segment is shorted by an NMOS switch whose gate is its trim bit, so R(code) = r_u (81 - code) plus the on-resistance of the closed switches. A higher code therefore gives more current. Relative to code 16, the law gives 0.80 at code 0 and 1.30 at code 31, in steps of 1.2 to 2.0 %. Every segment is made of the same unit, so the temperature law of the output is nearly the same at every code.
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 28 42
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd
+     - supply
+     - 2.7 to 3.6 V
+     - supply
+   * - vss
+     - ground
+     - 0 V
+     - ground, substrate and npn emitters
+   * - en
+     - input
+     - CMOS, vdd domain
+     - high runs the IP, low turns every branch, the start-up and every output off
+   * - trim0 to trim4
+     - input
+     - CMOS, vdd domain, static
+     - trim code, trim4 the MSB, a higher code gives more current
+   * - isnk0, isnk1
+     - output
+     - 0.9 V to VDD - 0.5 V
+     - 1.00 uA PTAT into the pin
+   * - isrc0, isrc1
+     - output
+     - 0.5 V to VDD - 0.9 V
+     - 1.00 uA PTAT out of the pin
+
+The top level is ``.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1`` in cells/dartrim.spice.
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 18 18
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Sink pin voltage (isnk0, isnk1)
+     - 0.9
+     -
+     - VDD - 0.5
+     - V
+   * - Source pin voltage (isrc0, isrc1)
+     - 0.5
+     -
+     - VDD - 0.9
+     - V
+
+Every device is an sg13_hv MOSFET at L of at least 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the kit rates its gate for 3.3 V. A supply above 3.3 V exceeds that 3.3 V gate rating. The fast_hot corner (3.6 V) is simulated there, but no reliability analysis has been made for operation above 3.3 V.
+
+The characteristics below hold with each output driving its next stage, modelled in the testbenches as a diode-connected sg13_hv device, and with en and the trim bits driven through a source resistance with real edges.
+
+Enable and start-up
+===================
+
+With en low every branch is off, the start-up circuit included, and the outputs carry no current. The IP then draws its standby current from vdd. With en high the IP starts by itself after every supply ramp and every rising edge of en, with no external reset.
+
+A start-up branch senses a dead loop on the NMOS side and, while the loop is dead, pulls the PMOS mirror gate down with a kick of 1.4 to 6.7 uA. The kick is released once the loop carries 10 to 24 % of its nominal current, after which the branch draws 22 to 29 nA from vdd. A seed latch arms the sensing after a supply ramp, and holding en low re-arms it, so the kick acts at once on the enable edge. A loop that dies while en stays high on a steady supply is restarted only by the next enable edge or supply ramp.
+
+During start-up the outputs overshoot before they settle. In the start-up curve below (tt, 27 C) the sources reach 3.2 uA after the supply ramp and 6.5 uA after the enable edge, and the sinks 2.3 and 3.4 uA, for a few microseconds.
+
+Production trim
+===============
+
+The IP is trimmed once, at 27 C, by the Python package dartrim. The trim code is held outside the macro and drives trim0 to trim4, and one code serves all four outputs.
+
+1. The tester sets code 16 and measures the four output currents.
+2. ``python3 -m dartrim.trim RECORD`` reads the record and computes the code from the fixed binary law R(code) = r_u (81 - code). It computes 81 - 65 I/(1.00 uA), where I is the mean of the four currents at code 16, and rounds it to the nearest code, a half upward. The law is never replaced by fitted segment weights, so that a wiring fault in the string shows at verification.
+3. The tester sets that code.
+4. The tester measures the four outputs again. Each must lie from 0.95 to 1.05 uA, or the part is rejected (dartrim.trim.verify).
+
+A code computed beyond 0 or 31 is set to that end code while the law predicts the end code within 4 % of 1.00 uA. The part is rejected otherwise. A part is therefore accepted only if its mean at code 16 lies from 0.7385 to 1.296 uA. For example, a mean of 0.920 uA gives code 21, and a mean of 0.75 uA gives a computed code of 32.3, which is set to 31, where the law predicts 0.975 uA.
+
+The record holds one ``name value`` pair a line, with currents in uA. Blank lines and lines that begin with ``#`` are ignored.
+
+::
+
+   code 16
+   isnk0 0.921
+   isnk1 0.918
+   isrc0 0.923
+   isrc1 0.920
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - the code is printed as ``code N``
+   * - 1
+     - the part is rejected, and the reason is printed
+   * - 2
+     - the record is garbled, incomplete, or taken at a code other than 16
+
+Electrical characteristics
+==========================
+
+.. include:: characteristics.rst
+
+Model
+=====
+
+The Python model (dartrim.model) gives each output current as I_k = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27 C)) and R(code, T) = r_u(T) (81 - code) plus the closed switches. Its parameters are fitted at each corner from simulations of the blocks on their own, each driven by bench currents, with the extracted core. The model bench (``make model``) fits them and compares the model's current at the code chosen by the production trim with the trimmed transistors' current, which is row model_agreement.
+
+The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Unit resistance r_u (Ohm)
+     - 849.3
+     - 930.7
+     - 767.8
+   * - Trim switch on-resistance (Ohm)
+     - 32
+     - 39
+     - 28
+   * - Model against trimmed transistors (%, at most 1.5)
+     - 0.014
+     - 0.018
+     - 0.031
+
+Output noise
+------------
+
+The output noise is carried by the model as figures from a .noise run on the transistors at tt, 27 C and code 16, with the extracted core (bench noise of ``make curves``). isnk0 stands for both sinks and isrc0 for both sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Output
+     - At 10 Hz (pA/sqrt(Hz))
+     - At 10 kHz (pA/sqrt(Hz))
+     - 0.1 Hz to 100 kHz (pA rms)
+   * - isnk0
+     - 14.72
+     - 1.433
+     - 390.9
+   * - isrc0
+     - 14.37
+     - 1.370
+     - 370.9
+
+A separate rppd unit in the same run has a voltage noise density at 100 kHz of 1.00001 times 4kTR, so the kit's poly resistors make their thermal noise in ngspice.
+
+Typical curves
+==============
+
+.. figure:: curve_temperature.png
+
+   Mean of the four outputs against temperature from -40 to 125 C at tt, slow_cold and fast_hot, each at the code of its trim search, with the model's prediction at tt at the same code. Transistors with the extracted core, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
+
+.. figure:: curve_supply.png
+
+   Each output against VDD from 2.7 to 3.6 V at tt, 27 C and code 16, each output on its next stage. The mean moves by 0.031 %/V. Transistors with the extracted core, made by ``make curves``.
+
+.. figure:: curve_code.png
+
+   Mean of the four outputs against trim code at tt and 27 C, from 0.800 uA at code 0 to 1.292 uA at code 31, in steps of 1.20 to 1.95 %. Transistors with the extracted core, made by ``make curves``.
+
+.. figure:: curve_startup.png
+
+   Supply, enable and the four outputs after a 10 us supply ramp with en high (left) and after an enable edge (right), at tt, 27 C and code 16. The outputs settle within 10 % of their final value in 6.8 to 8.6 us. Transistors with the extracted core, made by ``make curves``.
+
+.. figure:: curve_noise.png
+
+   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz. Transistors with the extracted core, .noise, made by ``make curves``.
+
+Yield
+=====
+
+The trim yield is a 1000-sample sweep on the model at each corner, trimmed by the production trim as on the tester, beside the spread of the transistors' mismatch run. Its figures and method are in the Yield record.
+
+.. figure:: yield.png
+
+   Trimmed output currents and centring codes of the model's 1000 samples at each corner. Model, made by ``make yield``.
+
+Layout
+======
+
+The core (dartrim_core) is 140 by 77 um (10,767 um2). It is drawn by a KLayout script (layout/dartrim_core.py) from the kit's own devices. In the CI run on commit 82364c9, ``signoff run signoff/dartrim_core.toml`` found it clean with the kit's DRC decks, latch-up rules included, and matched it in LVS. The npn array lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. The other four blocks (dartrim_bias, dartrim_start, dartrim_out and dartrim_ctl) have no layout yet and are simulated from their schematics.
+
+.. figure:: dartrim_core.png
+
+   Layout of dartrim_core. Made by ``make layout``, which also writes build/gds/dartrim_core.gds.
