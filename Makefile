@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating
+.PHONY: main test layout signoff check clean crossings operating yield spread
 
 # the whole ip at the typical corner
 main:
@@ -16,7 +16,7 @@ layout:
 	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png
 
 test:
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
 	$(PYTHON) -m pytest -q
 
 signoff: layout
@@ -43,6 +43,22 @@ operating:
 	signoff sim -j $(JOBS) records/operating.toml operating --corner slow_cold,fast_hot --schematic \
 		--out build/records/operating > build/records/operating.txt 2>&1 || true
 	$(PYTHON) records/operating.py doc build/records/operating
+
+# the trim-yield sweep on the model, beside the transistors' spread from make spread
+yield: layout
+	$(PYTHON) -m pip install --quiet numpy matplotlib
+	rm -rf build/records/model
+	mkdir -p build/records
+	signoff sim -j $(JOBS) signoff/dartrim.toml model --corner tt,slow_cold,fast_hot \
+		--out build/records/model > build/records/model.txt 2>&1 || true
+	$(PYTHON) records/yield.py build/records/model build/records/spread
+
+# the trim bench's 20-sample mismatch run at each corner, 63 runs on two cores
+spread: layout
+	rm -rf build/records/spread
+	mkdir -p build/records
+	signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot \
+		--out build/records/spread > build/records/spread.txt 2>&1 || true
 
 clean:
 	rm -rf build .pytest_cache

@@ -90,7 +90,7 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. It runs the benches over the corners and mismatch samples, checks the drawn core in DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (the kit's OSDI models are loaded by signoff).
 - KLayout's Python module with the kit's PCells, in the Python of `PYTHON_EXE` (default /opt/eda/bin/python3), for `make layout`.
-- Python 3.11. pytest comes from pip.
+- Python 3.11. pytest, numpy and matplotlib come from pip.
 
 ## Use
 
@@ -99,9 +99,11 @@ Set-up and the everyday commands:
 ```
 make layout     # draws the core into build/gds and renders doc/dartrim_core.png
 make main       # the whole IP at the typical corner, trim search and the four outputs
-make test       # installs pytest and runs the trim, bench and length tests
+make test       # installs pytest, numpy and matplotlib and runs the tests
 make crossings  # the eight crossings, written to doc/crossings.rst (not in CI)
 make operating  # every device's operating point, written to doc/operating_point.rst (not in CI)
+make spread     # the trim bench's 20-sample mismatch run at each corner (not in CI)
+make yield      # the 1000-sample trim-yield sweep on the model, written to doc/yield.rst (not in CI)
 ```
 
 `make signoff` draws the core and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
