@@ -53,7 +53,7 @@ yield: layout
 		--out build/records/model > build/records/model.txt 2>&1 || true
 	$(PYTHON) records/yield.py build/records/model build/records/spread
 
-# the trim bench's 20-sample mismatch run at each corner, 63 runs on two cores
+# the trim bench's 20-sample mismatch run at each corner, 63 runs in about half an hour on two cores
 spread: layout
 	rm -rf build/records/spread
 	mkdir -p build/records

@@ -58,7 +58,7 @@ def supplies():
 def run_folder(folder, bench, corner, sample=None):
     parent = folder / "spec" / bench
     tail = "" if sample is None else f"_sample_{sample}"
-    pattern = re.compile(rf"{re.escape(corner)}(_temp_[-\w.+]+?)?{tail}")
+    pattern = re.compile(rf"{re.escape(corner)}(_temp_[-+0-9.]+)?{tail}")
     found = [path for path in parent.glob(f"{corner}*") if path.is_dir() and pattern.fullmatch(path.name)]
     if len(found) != 1:
         where = corner if sample is None else f"{corner}, sample {sample}"

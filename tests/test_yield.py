@@ -49,7 +49,8 @@ def model_run(root, corner, folder=None, text=None):
 
 
 def trim_run(root, corner, sample, record=None, log=None):
-    path = root / "spec" / "trim" / f"{corner}_temp_27_sample_{sample}"
+    tail = "" if sample is None else f"_sample_{sample}"
+    path = root / "spec" / "trim" / f"{corner}_temp_27{tail}"
     path.mkdir(parents=True)
     if record is None:
         record = "code 16\nisnk0 0.90\nisnk1 0.92\nisrc0 0.94\nisrc1 0.96\n"
@@ -139,6 +140,18 @@ def test_run_sample_is_read(tmp_path):
     mean, centre = trim_yield.spread_sample(tmp_path, "tt", 3)
     assert mean == pytest.approx(0.93)
     assert centre == pytest.approx(20.5)
+
+
+def test_nominal_run_is_told_from_the_samples(tmp_path):
+    trim_run(tmp_path, "tt", None, record="code 16\nisnk0 1.0\nisnk1 1.0\nisrc0 1.0\nisrc1 1.0\n")
+    for sample in range(1, trim_yield.RUN_SAMPLES + 1):
+        trim_run(tmp_path, "tt", sample)
+    trim_run(tmp_path, "tt_hot", 1)
+
+    nominal, means, centres, failures = trim_yield.run_spread(tmp_path, "tt")
+    assert nominal == pytest.approx(1.0)
+    assert means == pytest.approx(np.full(trim_yield.RUN_SAMPLES, 0.93))
+    assert failures == []
 
 
 def test_model_parameters_are_read(tmp_path):
