@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating curves model characteristics
+.PHONY: main test layout signoff check clean crossings operating curves model characteristics yield spread
 
 # the whole ip at the typical corner
 main:
@@ -16,7 +16,7 @@ layout:
 	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png
 
 test:
-	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
 	$(PYTHON) -m pytest -q
 
 signoff: layout
@@ -73,6 +73,18 @@ curves: model
 # COMMIT names the commit that run was made on
 characteristics:
 	$(PYTHON) records/characteristics.py build/signoff/dartrim/spec/values.csv $(if $(COMMIT),--commit $(COMMIT))
+
+# the trim-yield sweep on the model, beside the transistors' spread from make spread
+yield: model
+	$(PYTHON) -m pip install --quiet numpy matplotlib
+	$(PYTHON) records/yield.py build/records/model build/records/spread
+
+# the trim bench's 20-sample mismatch run at each corner, 63 runs in about half an hour on two cores
+spread: layout
+	rm -rf build/records/spread
+	mkdir -p build/records
+	signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot \
+		--out build/records/spread > build/records/spread.txt 2>&1 || true
 
 clean:
 	rm -rf build .pytest_cache
