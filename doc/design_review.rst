@@ -45,13 +45,12 @@ cover that does not exist yet is marked "not built yet".
        at -40 C and 1.9 % low at 125 C, and predicts a ratio
        I(125 C)/I(-40 C) of 1.658 where the circuit gives about 1.716.
      - Risk to the model and to the figures it records.
-     - The model is to use nf(T) = nf (1 + tnf (T - 27)), fitted from the
-       npn array's VBE difference, with a ratio target of 1.716. The model
-       is not built yet. The production trim does not depend on it and uses
-       the fixed binary law, which is built.
-     - Row model_agreement, which has no bench yet because the model is not
-       built yet. The trim tests cover the fixed law through the known
-       answer (0.920 uA at code 16 gives code 21).
+     - The model uses nf(T) = nf (1 + tnf (T - 27)), fitted over -40 to
+       125 C from the VBE difference of the npn array with 1 uA forced into
+       each of Q1 and Q2. The model bench fits nf = 1.0235 and tnf = 170 ppm/K
+       at every corner on the extracted core.
+     - Row model_agreement at three corners, the model's printed nf and
+       tnf, and the model's test of tnf's sign on I(125 C)/I(-40 C).
    * - With enable low the power-down switches hold vbn at ground. A start-up
        circuit without an enable input then sees a dead loop and kicks
        0.5 uA or more into a clamped node, with its sense branch on top, so
@@ -229,10 +228,14 @@ cover that does not exist yet is marked "not built yet".
        step (1.4 to 1.7 %), beyond the 1.5 % limit, at fast_hot's code
        near 9.
      - Row model_agreement would test nothing, then fail on quantisation.
-     - Every parameter of the model is to come from a block driven by bench
-       currents of its own, and the model is to be compared at the code
-       that the production trim chose on the transistors.
-     - Row model_agreement at three corners. The model is not built yet.
+     - Every parameter of the model comes from a block driven by bench
+       currents of its own: the npn array and the string with the loop off,
+       the M1/M2 pair with its sources held and its branch fed by a bench
+       current, and M4 with the output block fed by a bench current. The
+       model is compared at the code that the production trim chose on the
+       transistors in the same ngspice session.
+     - Row model_agreement at three corners (0.031 % at worst on the
+       extracted core).
    * - The specification asks for LU.b and the wide-metal spacing rules to
        be measured by a script of the project's own as well. signoff's drc
        runs both through the kit's deck (LU.b in the latch-up rules, M1.e

@@ -279,3 +279,20 @@ Operating point with the new start-up on the extracted core
    to ground, which is negligible against the loop's 1 uA and the standby
    current of about 1 nA. With it every code converged at slow_cold, and the
    nodeset also covers the start-up's sense, ss, seed and kick nodes.
+
+Second state of the model's pair fixture
+========================================
+
+:Seen: The first model bench at tt stopped because the mirror's copy never
+   crossed the 1 uA forced into M1. vbn sat at 11 V, vbnc at 1.2 V and
+   M4 carried about 7 nA, and a nodeset on vbn, vbp, vbpc and vbnc left the
+   operating point in that state.
+:Cause: The pair fixture took its cascode gates from a dartrim_bias fed by
+   its own vbp, which only moves once M2 conducts through its cascode.
+   With vbnc low both cascodes starve, so the fixture had a second, dead
+   state, and the bench current into vbn then had no path but junction
+   leakage.
+:Fix: The pair now shares its cascode gates with the mirror fixture, whose
+   M4 is fed by a bench current of its own, so vbnc and vbpc are those of a
+   loop at 1 uA whatever the pair does. Both fixtures sit in one circuit
+   of the model bench's ngspice session.
