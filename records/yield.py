@@ -37,7 +37,7 @@ RUN_SAMPLES = 20
 
 DOC = ROOT / "doc" / "yield.rst"
 FIGURE = ROOT / "doc" / "yield.png"
-MODEL_COMMAND = "signoff sim signoff/dartrim.toml model --corner tt,slow_cold,fast_hot --out build/records/model"
+MODEL_COMMAND = "signoff sim -j 3 signoff/dartrim.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/records/model"
 SPREAD_COMMAND = "signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot --out build/records/spread"
 CODES = range(LOWEST_CODE, HIGHEST_CODE + 1)
 
@@ -382,7 +382,7 @@ def write_doc(model_folder, spread_folder):
         "Runs",
         "====",
         "",
-        f"The model's parameters were read from {shown(model_folder)}, which ``make yield`` fills with "
+        f"The model's parameters were read from {shown(model_folder)}, which ``make model`` fills with "
         f"``{MODEL_COMMAND}``, and the sweep and this page were written by "
         f"``python3 records/yield.py {shown(model_folder)} {shown(spread_folder)}``. The transistors' samples in "
         f"{shown(spread_folder)} come from ``{SPREAD_COMMAND}`` (``make spread``), which simulates dartrim_core "
