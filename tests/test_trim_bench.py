@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from dartrim.bench import BenchError, deck_text, parse_sweep
+from benches.trim import BenchError, deck_text, parse_sweep
 from dartrim.trim import OUTPUTS
 
 CASES = Path(__file__).resolve().parent / "cases"

@@ -118,15 +118,15 @@ isrc0 0.923
 isrc1 0.920
 ```
 
-A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m dartrim.bench`, run by signoff) applies the same flow to the transistors, one ngspice session a mismatch sample.
+A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level |
-| benches | plain ngspice decks for the rows of the specification, and their shared fixture and control steps |
-| dartrim | the production trim and the trim bench |
+| benches | plain ngspice decks for the rows of the specification, their shared fixture and control steps, and the trim bench's script |
+| dartrim | the production trim and the model |
 | layout | the script that draws the core, and the one that renders its picture |
 | records | the configurations and scripts of the crossings and operating-point records |
 | signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
