@@ -161,37 +161,50 @@ def run():
 
     record = record_text(table[RECORD_CODE])
     (folder / "record.txt").write_text(record, encoding="utf-8")
+    return figures(table)
 
+
+def figures(table):
     try:
-        result = trim(record, lambda code: table[code])
-        centre = centre_code({code: sum(table[code].values()) / len(OUTPUTS) for code in CODES})
+        result = trim(record_text(table[RECORD_CODE]), lambda code: table[code])
     except ValueError as error:
         raise BenchError(f"trim: {error}") from None
 
-    return table, result, centre
+    # a rejected part is shown at the end code nearest its computed code
+    notes = []
+    code = result["code"]
+    if code is None:
+        code = min(max(round(result["computed"]), LOWEST_CODE), HIGHEST_CODE)
+        notes.append(f"rejected, {result['reason']}; shown at code {code}")
+    elif not result["verified"]:
+        notes.append(f"verify failed at code {code}, {result['reason']}")
+
+    lines = [f"iout_ua = {table[code][name]:#.6g}" for name in OUTPUTS]
+
+    # a current that falls somewhere along the codes has no centring code; the trimmed currents
+    # are printed all the same, and the missing figure fails the centring rows
+    means = {step: sum(table[step].values()) / len(OUTPUTS) for step in CODES}
+    try:
+        lines.append(f"centre_code = {centre_code(means):.4f}")
+    except ValueError as error:
+        notes.append(f"no centring code, {error}")
+
+    if result["accepted"]:
+        lines.append(f"trim_code = {code}")
+
+    return lines, notes
 
 
 def main():
     try:
-        table, result, centre = run()
+        lines, notes = run()
     except (BenchError, OSError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
 
-    # a rejected part is shown at the end code nearest its computed code
-    code = result["code"]
-    if code is None:
-        code = min(max(round(result["computed"]), LOWEST_CODE), HIGHEST_CODE)
-        print(f"trim bench: rejected, {result['reason']}; shown at code {code}", file=sys.stderr)
-    elif not result["verified"]:
-        print(f"trim bench: verify failed at code {code}, {result['reason']}", file=sys.stderr)
-
-    for name in OUTPUTS:
-        print(f"iout_ua = {table[code][name]:#.6g}")
-    print(f"centre_code = {centre:.4f}")
-    if result["accepted"]:
-        print(f"trim_code = {code}")
-
+    for note in notes:
+        print(f"trim bench: {note}", file=sys.stderr)
+    print("\n".join(lines))
     return 0
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.trim import BenchError, deck_text, parse_sweep
+from benches.trim import BenchError, deck_text, figures, parse_sweep
 from dartrim.trim import OUTPUTS
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -72,3 +72,53 @@ def test_deck_includes_the_given_files_and_every_code():
     assert "alterparam code = $code" in deck
     assert "dc temp 27 27 1" in deck
     assert deck.index("optran 1 1 1 0 0 0") < deck.index("repeat 32")
+
+
+def table_of(shorted_by_bit):
+    # microamps, with each bit shorting the units given for it
+    table = {}
+    for code in range(32):
+        units = 81 - sum(units for bit, units in enumerate(shorted_by_bit) if code >> bit & 1)
+        table[code] = {name: 0.92 * 65 / units * OFFSETS[name] for name in OUTPUTS}
+    return table
+
+
+def values(lines, name):
+    return [float(line.split("=")[1]) for line in lines if line.startswith(f"{name} =")]
+
+
+def test_figures_of_a_binary_string():
+    lines, notes = figures(table_of((1, 2, 4, 8, 16)))
+
+    assert notes == []
+    assert values(lines, "trim_code") == [21]
+    assert values(lines, "centre_code") == [pytest.approx(21.212, abs=1e-3)]
+    assert values(lines, "iout_ua") == [
+        pytest.approx(0.92 * 65 / 60 * OFFSETS[name], rel=1e-5) for name in OUTPUTS
+    ]
+
+
+def test_figures_with_bits_3_and_4_swapped():
+    # 73 units at code 16 give 0.819 uA, so the law picks code 28, where 53 units give 1.128 uA
+    lines, notes = figures(table_of((1, 2, 4, 16, 8)))
+
+    assert values(lines, "trim_code") == [28]
+    assert values(lines, "iout_ua") == [
+        pytest.approx(0.92 * 65 / 53 * OFFSETS[name], rel=1e-5) for name in OUTPUTS
+    ]
+    assert values(lines, "centre_code") == []
+    assert any(note.startswith("verify failed at code 28") for note in notes)
+    assert any("not monotonic increasing at code 16" in note for note in notes)
+
+
+def test_figures_of_a_rejected_part_show_the_end_code():
+    # a mean of 0.6 uA at code 16 computes code 42, past the end
+    table = {
+        code: {name: 0.6 * 65 / (81 - code) for name in OUTPUTS} for code in range(32)
+    }
+    lines, notes = figures(table)
+
+    assert values(lines, "trim_code") == []
+    assert values(lines, "iout_ua") == [pytest.approx(0.6 * 65 / 50)] * len(OUTPUTS)
+    assert any(note.startswith("rejected") and "code 31" in note for note in notes)
+
