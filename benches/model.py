@@ -3,12 +3,9 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from dartrim import model  # noqa: E402
-from dartrim.trim import RECORD_CODE, compute_code  # noqa: E402
-from session import BenchError, Session  # noqa: E402
+from benches.session import BenchError, Session, circuit
+from dartrim import model
+from dartrim.trim import RECORD_CODE, compute_code
 
 FORCED = 1e-6
 PAIR_SPAN = 0.015
@@ -27,13 +24,6 @@ CIRCUITS = {
     ),
     "whole": ("the whole ip", ["whole.spice"], RECORD_CODE),
 }
-
-
-def circuit(title, header, netlist, includes, code):
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / 'benches' / name}" for name in includes]
-    lines += [f".param code={code}", ".end", ""]
-    return "\n".join(lines)
 
 
 def measure(session, folder):

@@ -1,6 +1,9 @@
 import math
 import re
 import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FAILURE = re.compile(
     r"\berror\b|timestep too small|singular|no convergence|transient op"
@@ -18,6 +21,13 @@ def check_log(log_text, where="log"):
     for number, line in enumerate(log_text.splitlines(), start=1):
         if FAILURE.search(line):
             raise BenchError(f"{where} line {number}: {line.strip()}")
+
+
+def circuit(title, header, netlist, includes, code):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'benches' / name}" for name in includes]
+    lines += [f".param code={code}", ".end", ""]
+    return "\n".join(lines)
 
 
 class Session:

@@ -156,13 +156,28 @@ def centre_code(table):
         if means[code + 1] <= means[code]:
             raise ValueError(f"table not monotonic increasing at code {code + 1}")
 
-    # outside the table the end segments are extended
-    lower = LOWEST_CODE
-    while lower < HIGHEST_CODE - 1 and means[lower + 1] < TARGET:
-        lower += 1
+    return centre_search(lambda code: means[code], LOWEST_CODE)
 
-    slope = means[lower + 1] - means[lower]
-    return lower + (TARGET - means[lower]) / slope
+
+def centre_search(mean_at, start):
+    # walks from the start code to the two codes around the target; beyond code 0 or 31 the
+    # end segment is extended
+    code = start
+    if mean_at(code) < TARGET:
+        while code < HIGHEST_CODE and mean_at(code + 1) < TARGET:
+            code += 1
+        lower = min(code, HIGHEST_CODE - 1)
+    else:
+        while code > LOWEST_CODE and mean_at(code - 1) >= TARGET:
+            code -= 1
+        lower = max(code - 1, LOWEST_CODE)
+
+    low, high = float(mean_at(lower)), float(mean_at(lower + 1))
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise ValueError(f"non-finite current at code {lower} or {lower + 1}")
+    if high <= low:
+        raise ValueError(f"current not increasing from code {lower} to {lower + 1}")
+    return lower + (TARGET - low) / (high - low)
 
 
 def _record_currents(record_text):
