@@ -119,8 +119,9 @@ cover that does not exist yet is marked "not built yet".
        R(code) = r_u (81 - code). By the plan's arithmetic the slip then
        gives 1.206 uA at fast_hot and 1.097 uA at slow_cold.
      - The trim tests cover the fixed law through the known answer. The
-       planted trim-bit swap fault, which row iout_trimmed is to catch, is
-       not built yet.
+       planted fault that swaps trim bits 3 and 4 in the core's schematic
+       and layout script fails row iout_trimmed at slow_cold, where the
+       production trim sets code 28 and the outputs reach 1.114 uA.
    * - A five-step successive approximation always stops on one side of
        1.00 uA, so its error can reach a whole step (1.7 %) instead of half
        a step.
@@ -208,11 +209,14 @@ cover that does not exist yet is marked "not built yet".
        planned labels left out the nets that the model probes.
      - The trim-wiring fault would be no catch.
      - The layout script labels q1, q2, re and the string's taps t16, t8,
-       t4, t2 and t1 on metal in the top cell, beside the ports. The two
-       trim-wiring fault entries, which patch the schematic and the layout
-       script alike, are not built yet.
-     - LVS of the core for the labels. The fault entries are not built yet
-       and stand in the pending list.
+       t4, t2 and t1 on metal in the top cell, beside the ports. One patch
+       swaps the gates of the switches of bits 3 and 4 in the schematic and
+       the layout script alike, and the fault entries rebuild the GDS with
+       ``make layout``.
+     - LVS of the core for the labels, and the two fault entries of the
+       same patch: one fails row iout_trimmed, the other row trim_weights,
+       whose fitted weights over binary weight read 2.0 and 0.5 for bits 3
+       and 4 under the slip.
    * - Each npn13G2 cell of the kit carries its own substrate ring about
        1.7 um from its N+ area, so moving the ties beside the npn array
        leaves rule LU.b met and the planned layout fault uncaught.

@@ -75,13 +75,38 @@ The figures below come from one run of `signoff run signoff/dartrim_core.toml` a
 | loop_gain | under 0.8 | 0.660 | slow_cold |
 | tc_across_codes | under 1 % | 0.42 % | slow_cold |
 | ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7217 | fast_hot (1.7182 to 1.7217) |
-| model_agreement | under 1.5 % | no figure | the model is not built yet |
+| model_agreement | under 1.5 % | 0.031 % | fast_hot (0.014 % at tt, 0.018 % at slow_cold) |
+| trim_weights (own row) | 0.98 to 1.02 | 0.99995 | slow_cold, each bit's fitted weight over its binary weight |
 
-Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the model's row, the parts of the specification still to be built and one listed miss of a planted fault stand in signoff/pending, which CI prints. Of the two planted start-up faults, the seed device gated by en is caught by row startup. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss.
+Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the specification's own rule script, one listed miss of a planted fault and the headroom shortfall stand in signoff/pending, which CI prints. Of the planted faults, the seed device gated by en is caught by row startup, and the swap of trim bits 3 and 4 by rows iout_trimmed and trim_weights. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss.
 
 `make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
 
-On 8 cores the two sign-off runs that gave these figures took 20 min 36 s together (150 CPU-minutes), most of it in the 20-sample mismatch runs of the trim and startup benches on the extracted core.
+On 8 cores CI_TIME_SENTENCE
+
+## Model
+
+The model in dartrim/model.py gives each output as I_k(T, VDD, code) = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27)) and R(code, T) = r_u(T) (81 - sum of the set bits' weights) plus the closed switches. The model bench (`python3 -m benches.model`, run by signoff at each corner) fits its parameters in one ngspice session from blocks of the extracted core driven by bench currents of their own, never by the running loop:
+
+| Block | Drive | Parameters |
+|---|---|---|
+| npn array and trim string | loop off (en low), 1 uA into each of Q1 and Q2, -40 to 125 C | nf and tnf from the VBE difference, r_u(T) from the whole string at code 0, each switch from the taps at code 31, each segment's weight from codes 1, 2, 4, 8 and 16 |
+| M1/M2 pair | sources held, 1 uA into M1's diode, M3's copy held at vbn | V_os, with the density term of the mirror ratio |
+| M4 and the output block | 1 uA through M4, supply swept from 2.7 to 3.6 V | g_k of each output, s |
+
+In the same session the whole circuit is trimmed as in production, and error_pct compares the model with the transistors at the code that the production trim chose. The figures below come from the model bench's runs of `make model`, on the extracted core.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| nf | 1.0235 | 1.0236 | 1.0234 |
+| tnf (ppm/K) | 169.7 | 169.8 | 169.7 |
+| r_u at 27 C (Ohm) | 849.3 | 930.7 | 767.8 |
+| switch on-resistance (Ohm) | 31.8 to 33.0 | 38.5 to 40.0 | 28.2 to 29.2 |
+| V_os (uV) | 2.6 | -0.1 | 4.2 |
+| trim code | 16 | 22 | 9 |
+| model against transistors (%) | 0.014 | 0.018 | 0.031 |
+
+The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`) lies about 5 % above the model's, inside the uncertainty of 20 samples. doc/yield.rst keeps the record. The output noise comes from .noise on the transistors at tt (bench noise of `make curves`, extracted core): 14.7 pA/sqrt(Hz) at 10 Hz, 1.43 pA/sqrt(Hz) at 10 kHz and 391 pA rms from 0.1 Hz to 100 kHz on a sink, and the model carries these figures. doc/datasheet.rst gathers the characteristics and curves.
 
 ## Tools
 
@@ -102,15 +127,18 @@ make main       # the whole IP at the typical corner, trim search and the four o
 make test       # installs pytest, numpy and matplotlib and runs the tests
 make crossings  # the eight crossings, written to doc/crossings.rst (not in CI)
 make operating  # every device's operating point, written to doc/operating_point.rst (not in CI)
+make model      # the model fitted at the three corners, into build/records/model (not in CI)
+make curves     # the datasheet's curves and the noise run, drawn into doc/ (not in CI)
 make spread     # the trim bench's 20-sample mismatch run at each corner (not in CI)
 make yield      # the 1000-sample trim-yield sweep on the model, written to doc/yield.rst (not in CI)
+make characteristics  # the datasheet's table from the last signoff run's values
 ```
 
 `make signoff` draws the core and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
 
 ## Production trim
 
-The trim is Python product code in the package dartrim. `python3 -m dartrim.trim RECORD` reads the tester's record of the four outputs at code 16, computes the code from the fixed binary law R(code) = r_u (81 - code), and prints it. A code computed beyond 0 or 31 is set to the end code while the law predicts that code within 4 % of 1.00 uA, and the part is rejected otherwise. The record holds one `name value` pair a line, with currents in uA.
+The trim is Python product code in the package dartrim. `python3 -m dartrim.trim RECORD` reads the tester's record of the four outputs at code 16, computes the code from the model's fixed binary law R(code) = r_u (81 - code), never from fitted segment weights, and prints it. A code computed beyond 0 or 31 is set to the end code while the law predicts that code within 4 % of 1.00 uA, and the part is rejected otherwise. The record holds one `name value` pair a line, with currents in uA.
 
 ```
 code 16
@@ -120,17 +148,17 @@ isrc0 0.923
 isrc1 0.920
 ```
 
-A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample.
+A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample, driven in pipe mode: code 16, the computed code, then the neighbouring codes up to the two around 1.00 uA for the centring code.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level |
-| benches | plain ngspice decks for the rows of the specification, their shared fixture and control steps, and the trim bench's script |
-| dartrim | the production trim and the model |
+| benches | plain ngspice decks for the rows of the specification and the curves, their shared fixture and control steps, the block fixtures of the model, and the scripts of the trim and model benches |
+| dartrim | the production trim, the model and its mismatch spread |
 | layout | the script that draws the core, and the one that renders its picture |
-| records | the configurations and scripts of the crossings and operating-point records |
+| records | the configurations and scripts of the records kept outside CI: crossings, operating point, curves, yield and the datasheet's table |
 | signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
 | tests | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc | the design review table, the notes on design failures, the crossings and operating-point records, and the picture of the core |
+| doc | the datasheet and its curves, the design review table, the notes on design failures, the crossings, operating-point and yield records, and the picture of the core |
