@@ -1,9 +1,8 @@
 import math
 import os
 import sys
-from pathlib import Path
 
-from benches.session import BenchError, Session, circuit
+from benches.session import BenchError, Session, circuit, signoff_paths
 from dartrim import model
 from dartrim.trim import RECORD_CODE, compute_code
 
@@ -162,10 +161,8 @@ def fit(folder, corner, string, base, copy):
 
 
 def run():
+    header, netlist, folder = signoff_paths()
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         corner = os.environ["SIGNOFF_CORNER"]
         temp = float(os.environ["SIGNOFF_TEMP"])
         vdd = float(os.environ["SIGNOFF_VDD"])

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -21,6 +22,13 @@ def check_log(log_text, where="log"):
     for number, line in enumerate(log_text.splitlines(), start=1):
         if FAILURE.search(line):
             raise BenchError(f"{where} line {number}: {line.strip()}")
+
+
+def signoff_paths():
+    try:
+        return [Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")]
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} not set") from None
 
 
 def circuit(title, header, netlist, includes, code):

@@ -1,8 +1,6 @@
-import os
 import sys
-from pathlib import Path
 
-from benches.session import BenchError, Session, circuit
+from benches.session import BenchError, Session, circuit, signoff_paths
 from dartrim.trim import HIGHEST_CODE, LOWEST_CODE, OUTPUTS, RECORD_CODE, centre_search, trim
 
 AMMETERS = {"isnk0": "vmsnk0", "isnk1": "vmsnk1", "isrc0": "vmsrc0", "isrc1": "vmsrc1"}
@@ -63,13 +61,7 @@ def figures(measure):
 
 
 def run():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} not set") from None
-
+    header, netlist, folder = signoff_paths()
     (folder / "whole.cir").write_text(
         circuit("dartrim production trim at 27 C", header, netlist, ["whole.spice"], RECORD_CODE)
     )

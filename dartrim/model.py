@@ -65,10 +65,13 @@ class Parameters:
             file.write("\n")
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, corner=None):
         with open(path, encoding="utf-8") as file:
             data = json.load(file)
-        return cls.from_dict(data)
+        parameters = cls.from_dict(data)
+        if corner is not None and parameters.corner != corner:
+            raise ValueError(f"parameters fitted at {parameters.corner}, not {corner}")
+        return parameters
 
     @classmethod
     def from_dict(cls, data):

@@ -44,12 +44,9 @@ def load_parameters(path):
         raise CurveError(f"model parameters {path} not found; signoff sim signoff/dartrim.toml model "
                          f"--corner {MODEL_CORNER} --out build/records/model writes them")
     try:
-        parameters = Parameters.load(path)
+        return Parameters.load(path, MODEL_CORNER)
     except (OSError, ValueError, TypeError) as error:
         raise CurveError(f"model parameters {path}: {error}") from error
-    if parameters.corner != MODEL_CORNER:
-        raise CurveError(f"model parameters {path} are fitted at {parameters.corner}, not {MODEL_CORNER}")
-    return parameters
 
 
 def read_columns(path):

@@ -69,12 +69,9 @@ def run_folder(folder, bench, corner, sample=None):
 def model_parameters(folder, corner):
     path = run_folder(folder, "model", corner) / "model.json"
     try:
-        parameters = Parameters.load(path)
+        return Parameters.load(path, corner)
     except (OSError, ValueError, TypeError) as error:
         raise RecordError(f"{shown(path)}: {error}") from None
-    if parameters.corner != corner:
-        raise RecordError(f"{shown(path)}: parameters of corner {parameters.corner}, not {corner}")
-    return parameters
 
 
 def shown(path):

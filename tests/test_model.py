@@ -4,28 +4,13 @@ import math
 import pytest
 
 from dartrim import model
+from parameter_sets import ideal
 
 LOOP = 54.8e-3 / 54.8e3
 
 
 def parameters(**changes):
-    values = dict(
-        corner="tt",
-        nf=1.02,
-        tnf=0.0,
-        unit_ohm=54.8e3 / model.STRING_UNITS,
-        unit_tc1=0.0,
-        unit_tc2=0.0,
-        weights=(1.0, 2.0, 4.0, 8.0, 16.0),
-        switch_ohm=(0.0,) * model.BITS,
-        switch_tc1=0.0,
-        switch_tc2=0.0,
-        offset_v=0.0,
-        gains={name: 1.0 for name in model.OUTPUTS},
-        supply=0.0,
-    )
-    values.update(changes)
-    return model.Parameters(**values)
+    return ideal(**({"nf": 1.02, "unit_ohm": 54.8e3 / model.STRING_UNITS} | changes))
 
 
 def emission_for(volts, temp=model.REFERENCE_TEMP):
@@ -208,3 +193,12 @@ def test_noise_figures_by_output():
         assert figures["density_10hz"] > figures["density_10khz"] > 0
     with pytest.raises(ValueError):
         model.output_noise("vbp")
+
+
+def test_load_at_another_corner_fails(tmp_path):
+    path = tmp_path / "model.json"
+    parameters(corner="slow_cold").save(path)
+
+    assert model.Parameters.load(path, "slow_cold").corner == "slow_cold"
+    with pytest.raises(ValueError, match="slow_cold"):
+        model.Parameters.load(path, "tt")

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from dartrim.model import OUTPUTS, Parameters, delta_vbe, thermal_voltage
+from parameter_sets import ideal
 from dartrim.spread import (
     MIRROR,
     PAIR,
@@ -24,22 +25,7 @@ VT = thermal_voltage(27.0)
 def parameters(**changes):
     # nf of 1, no offset, exact weights and no switches, so that delta-VBE is VT ln 8
     # and R(code) is r_u (81 - code); 1306.2 Ohm a unit gives 0.92 uA at code 16
-    values = dict(
-        corner="tt",
-        nf=1.0,
-        tnf=0.0,
-        unit_ohm=VT * math.log(8) / 0.92e-6 / 65,
-        unit_tc1=0.0,
-        unit_tc2=0.0,
-        weights=(1.0, 2.0, 4.0, 8.0, 16.0),
-        switch_ohm=(0.0,) * 5,
-        switch_tc1=0.0,
-        switch_tc2=0.0,
-        offset_v=0.0,
-        gains={name: 1.0 for name in OUTPUTS},
-        supply=0.0,
-    )
-    return Parameters(**(values | changes))
+    return ideal(**({"unit_ohm": VT * math.log(8) / 0.92e-6 / 65} | changes))
 
 
 # known answers

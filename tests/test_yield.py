@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dartrim.model import OUTPUTS, Parameters, thermal_voltage
+from dartrim.model import OUTPUTS, thermal_voltage
 from dartrim.spread import sources
+from parameter_sets import ideal
 
 RECORDS = Path(__file__).resolve().parent.parent / "records"
 sys.path.insert(0, str(RECORDS))
@@ -21,21 +22,7 @@ VT = thermal_voltage(27.0)
 
 def parameters(corner="tt", at_16=0.92):
     # exact weights, no switches and no offset, so that the current follows the trim's law
-    return Parameters(
-        corner=corner,
-        nf=1.0,
-        tnf=0.0,
-        unit_ohm=VT * math.log(8) / (at_16 * 1e-6) / 65,
-        unit_tc1=0.0,
-        unit_tc2=0.0,
-        weights=(1.0, 2.0, 4.0, 8.0, 16.0),
-        switch_ohm=(0.0,) * 5,
-        switch_tc1=0.0,
-        switch_tc2=0.0,
-        offset_v=0.0,
-        gains={name: 1.0 for name in OUTPUTS},
-        supply=0.0,
-    )
+    return ideal(corner=corner, unit_ohm=VT * math.log(8) / (at_16 * 1e-6) / 65)
 
 
 def model_run(root, corner, folder=None, text=None):
