@@ -120,8 +120,11 @@ cover that does not exist yet is marked "not built yet".
        R(code) = r_u (81 - code). By the plan's arithmetic the slip then
        gives 1.206 uA at fast_hot and 1.097 uA at slow_cold.
      - The trim tests cover the fixed law through the known answer. The
-       planted trim-bit swap fault, which row iout_trimmed is to catch, is
-       not built yet.
+       planted trim-bit swap is caught by row iout_trimmed at slow_cold,
+       where the trim sets code 28 and the outputs reach 1.114 uA on the
+       extracted core, while tt (0.980 uA) and fast_hot (0.995 uA) stay
+       within the row (``signoff run signoff/dartrim.toml --only
+       spec,faults``).
    * - A five-step successive approximation always stops on one side of
        1.00 uA, so its error can reach a whole step (1.7 %) instead of half
        a step.
@@ -209,11 +212,11 @@ cover that does not exist yet is marked "not built yet".
        planned labels left out the nets that the model probes.
      - The trim-wiring fault would be no catch.
      - The layout script labels q1, q2, re and the string's taps t16, t8,
-       t4, t2 and t1 on metal in the top cell, beside the ports. The two
-       trim-wiring fault entries, which patch the schematic and the layout
-       script alike, are not built yet.
-     - LVS of the core for the labels. The fault entries are not built yet
-       and stand in the pending list.
+       t4, t2 and t1 on metal in the top cell, beside the ports. The
+       trim-wiring fault patches the schematic and the layout script alike.
+     - LVS of the core for the labels, and of the faulty copy against its
+       patched schematic. The fault's entry on row iout_trimmed is caught,
+       and its entry on the model stands in the pending list.
    * - Each npn13G2 cell of the kit carries its own substrate ring about
        1.7 um from its N+ area, so moving the ties beside the npn array
        leaves rule LU.b met and the planned layout fault uncaught.

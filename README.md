@@ -77,7 +77,7 @@ The figures below come from one run of `signoff run signoff/dartrim_core.toml` a
 | ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7217 | fast_hot (1.7182 to 1.7217) |
 | model_agreement | under 1.5 % | no figure | the model is not built yet |
 
-Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the model's row, the parts of the specification still to be built and one listed miss of a planted fault stand in signoff/pending, which CI prints. Of the two planted start-up faults, the seed device gated by en is caught by row startup. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss.
+Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the model's row, the parts of the specification still to be built and one listed miss of a planted fault stand in signoff/pending, which CI prints. Of the two planted start-up faults, the seed device gated by en is caught by row startup. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss. The slip of trim bits 3 and 4 wired to each other's segment is caught by row iout_trimmed at slow_cold, where the production trim sets code 28 and the outputs reach 1.114 uA on the extracted core (`signoff run signoff/dartrim.toml --only spec,faults`).
 
 `make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
 
@@ -118,7 +118,7 @@ isrc0 0.923
 isrc1 0.920
 ```
 
-A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample.
+A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample. When the current falls somewhere along the codes, the bench still prints the trimmed currents and leaves out centre_code, whose rows then fail.
 
 ## Repository
 
