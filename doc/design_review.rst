@@ -121,7 +121,11 @@ cover that does not exist yet is marked "not built yet".
      - The trim tests cover the fixed law through the known answer. The
        planted fault that swaps trim bits 3 and 4 in the core's schematic
        and layout script fails row iout_trimmed at slow_cold, where the
-       production trim sets code 28 and the outputs reach 1.114 uA.
+       production trim sets code 28 and the outputs reach 1.114 uA on the
+       extracted core. The plan's figures did not hold at the other
+       corners. At tt the trim sets code 23 (0.980 uA), and at fast_hot
+       code 17, which shorts the same segments as the honest code 9, so
+       both stay within the row and the catch rests on slow_cold alone.
    * - A five-step successive approximation always stops on one side of
        1.00 uA, so its error can reach a whole step (1.7 %) instead of half
        a step.
@@ -213,8 +217,8 @@ cover that does not exist yet is marked "not built yet".
        swaps the gates of the switches of bits 3 and 4 in the schematic and
        the layout script alike, and the fault entries rebuild the GDS with
        ``make layout``.
-     - LVS of the core for the labels, and the two fault entries of the
-       same patch: one fails row iout_trimmed, the other row trim_weights,
+     - LVS of the core for the labels and of the faulty copy against its
+       patched schematic, and the two fault entries of the same patch: one fails row iout_trimmed, the other row trim_weights,
        whose fitted weights over binary weight read 2.0 and 0.5 for bits 3
        and 4 under the slip.
    * - Each npn13G2 cell of the kit carries its own substrate ring about

@@ -296,3 +296,18 @@ Second state of the model's pair fixture
    M4 is fed by a bench current of its own, so vbnc and vbpc are those of a
    loop at 1 uA whatever the pair does. Both fixtures sit in one circuit
    of the model bench's ngspice session.
+
+Trim bench voided by a falling current
+======================================
+
+:Seen: Under the planted swap of trim bits 3 and 4 the trim bench exited
+   with an error at every corner, so signoff counted the fault as a crash
+   and not as a catch.
+:Cause: The current falls from code 15 to code 16 under the slip, and the
+   centring code, interpolated on a table of every code, refused a table
+   that is not monotonic. The bench stopped before it printed the trimmed
+   currents.
+:Fix: The bench prints the trimmed currents whatever the centring code
+   does. It now finds the centring code by walking from the trimmed code
+   to the two codes around 1.00 uA, and leaves the figure out only where
+   the current falls between them.
