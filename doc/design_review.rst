@@ -122,10 +122,11 @@ cover that does not exist yet is marked "not built yet".
        planted fault that swaps trim bits 3 and 4 in the core's schematic
        and layout script fails row iout_trimmed at slow_cold, where the
        production trim sets code 28 and the outputs reach 1.114 uA on the
-       extracted core. The plan's figures did not hold at the other
-       corners. At tt the trim sets code 23 (0.980 uA), and at fast_hot
-       code 17, which shorts the same segments as the honest code 9, so
-       both stay within the row and the catch rests on slow_cold alone.
+       extracted core, against the plan's 1.097 uA. The plan's 1.206 uA at
+       fast_hot did not hold. At tt the trim sets code 23 (0.980 uA), and
+       at fast_hot code 17, which shorts the same segments as the honest
+       code 9, so both stay within the row and the catch rests on
+       slow_cold alone. Row trim_weights catches the slip at every corner.
    * - A five-step successive approximation always stops on one side of
        1.00 uA, so its error can reach a whole step (1.7 %) instead of half
        a step.
