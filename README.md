@@ -53,7 +53,7 @@ The ports and the inner nets q1, q2, re, t16, t8, t4, t2 and t1 are labelled on 
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/dartrim_core.toml` and one of `signoff run signoff/dartrim.toml`, on the circuits and benches as committed here, with ngspice 45 and the kit's models. dartrim_core is simulated from its extracted layout and the other four blocks from their schematics (signoff marks such rows "met on the schematic", since four blocks have no layout). The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
+The figures below come from one run of `signoff run signoff/dartrim_core.toml` and one of `signoff run signoff/dartrim.toml`, made by `.ci/run` in a clean clone of commit eb39b68, with ngspice 45 and the kit's models. dartrim_core is simulated from its extracted layout and the other four blocks from their schematics (signoff marks such rows "met on the schematic", since four blocks have no layout). The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -82,7 +82,7 @@ Start-up settles within 9.9 us at every corner and mismatch sample, well inside 
 
 `make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
 
-On 8 cores CI_TIME_SENTENCE
+On 8 cores that CI run took 10 min 24 s in all, tests, layout and both sign-off runs included. Most of it goes to the 20-sample mismatch runs of the startup and trim benches on the extracted core.
 
 ## Model
 
