@@ -213,7 +213,7 @@ Typical curves
 Yield
 =====
 
-The trim yield is a 1000-sample sweep on the model at each corner, trimmed by the production trim as on the tester, beside the spread of the transistors' mismatch run. Its figures and method are in the Yield record.
+The trim yield is a 1000-sample sweep on the model at each corner, trimmed by the production trim as on the tester, beside the spread of the transistors' mismatch run. At every corner all 1000 samples lie within 2 % after trim, with none rejected, and the worst trimmed output is 0.9848 uA (slow_cold). The centring code keeps at least 3.8 sigma from codes 2 and 29 (fast_hot, to code 2). The method and the full tables are in the Yield record.
 
 .. figure:: yield.png
 
@@ -222,7 +222,7 @@ The trim yield is a 1000-sample sweep on the model at each corner, trimmed by th
 Layout
 ======
 
-The core (dartrim_core) is 140 by 77 um (10,767 um2). It is drawn by a KLayout script (layout/dartrim_core.py) from the kit's own devices. In the CI run on commit 82364c9, ``signoff run signoff/dartrim_core.toml`` found it clean with the kit's DRC decks, latch-up rules included, and matched it in LVS. The npn array lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. The other four blocks (dartrim_bias, dartrim_start, dartrim_out and dartrim_ctl) have no layout yet and are simulated from their schematics.
+The core (dartrim_core) is 140 by 77 um (10,767 um2). It is drawn by a KLayout script (layout/dartrim_core.py) from the kit's own devices. In the CI run on commit eb39b68, ``signoff run signoff/dartrim_core.toml`` found it clean with the kit's DRC decks, latch-up rules included, and matched it in LVS. The npn array lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. The other four blocks (dartrim_bias, dartrim_start, dartrim_out and dartrim_ctl) have no layout and are simulated from their schematics.
 
 .. figure:: dartrim_core.png
 
