@@ -118,16 +118,13 @@ def fit(folder, corner, string, base, copy):
     )
 
     array31 = read_table(folder / "array31.txt", len(TAP_NAMES))
-    sums = []
-    switches_by_temp = []
-    for index in range(len(array31[0])):
-        taps = {name: array31[column + 1][index] for column, name in enumerate(TAP_NAMES)}
-        switches = model.segment_switches(taps, FORCED)
-        switches_by_temp.append((array31[0][index], switches))
-        sums.append(sum(switches))
-    switch_tc1, switch_tc2 = model.fit_switches(array31[0], sums)
-    nearest = min(switches_by_temp, key=lambda item: abs(item[0] - model.REFERENCE_TEMP))
-    switch_ohm = nearest[1]
+    temps31 = array31[0]
+    switches = [
+        model.segment_switches(dict(zip(TAP_NAMES, row)), FORCED) for row in zip(*array31[1:])
+    ]
+    switch_tc1, switch_tc2 = model.fit_switches(temps31, [sum(row) for row in switches])
+    nearest = min(range(len(temps31)), key=lambda index: abs(temps31[index] - model.REFERENCE_TEMP))
+    switch_ohm = switches[nearest]
 
     unit_at_reference = string[0] / model.STRING_UNITS
     weights = model.fit_weights(string, switch_ohm, unit_at_reference)
@@ -208,9 +205,9 @@ def main():
 
     for name in model.OUTPUTS:
         predicted = 1e6 * model.current(parameters, name, temp, vdd, code)
-        print(f"transistors_ua = {1e6 * measured[name]:.5f}")
-        print(f"model_ua = {predicted:.5f}")
         actual = 1e6 * measured[name]
+        print(f"transistors_ua = {actual:.5f}")
+        print(f"model_ua = {predicted:.5f}")
         print(f"error_pct = {100 * abs(predicted - actual) / actual:.4f}")
     return 0
 
