@@ -1,34 +1,8 @@
 import os
 import sys
 
-import klayout.db as db
-
-KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
-sys.path += [
-    KIT + "/libs.tech/klayout/python",
-    KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python",
-]
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-OUTPUT = "build/gds/dartrim_core.gds"
-
-LAYERS = {
-    "activ": (1, 0),
-    "poly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "psd": (14, 0),
-    "nwell": (31, 0),
-    "thickox": (44, 0),
-    "extblock": (111, 0),
-}
-METALS = ["metal1", "metal2", "metal3", "metal4"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import NPN_PITCH, Drawing  # noqa: E402
 
 # floorplan origins
 ARRAY_X, ARRAY_Y = 2.5, 2.5
@@ -37,63 +11,13 @@ PX, PY = 82.5, 49.5
 SX, SY = 49.0, 3.5
 BX, BANK_Y = 98.6, 24.0
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("dartrim_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
-
-
-def device(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def label(net, metal, x, y):
-    number, _ = LAYERS[metal]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
-
-def via(x, y, lower, upper):
-    # a pad that no wire continues must still meet the minimum area of Metal2 to Metal4
-    first, last = METALS.index(lower), METALS.index(upper)
-    for level in range(first, last + 1):
-        inner = first < level < last
-        half_x, half_y = (0.31, 0.12) if inner else (0.145, 0.105)
-        rect(METALS[level], x - half_x, y - half_y, x + half_x, y + half_y)
-    for level in range(first, last):
-        rect(f"via{level + 1}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def gate_contact(x, y, columns=1, rows=4):
-    cell = device("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=columns, vn_rows=rows)
-    place(cell, x, y)
-
-
-def finger(kind, width, length, x, y):
-    # one gate turned upright: active from (x, y) to (x + width, y + length + 0.68)
-    place(device(kind, w=f"{width}u", l=f"{length}u", ng=1), x + width, y, 1)
-
-
-def contact_column(x, y1, y2):
-    y = y1
-    while y + 0.16 <= y2 + 1e-6:
-        rect("cont", x - 0.08, y, x + 0.08, y + 0.16)
-        y += 0.4
-
+drawing = Drawing("dartrim_core")
+rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
+via, gate_contact, finger, contact_column = drawing.via, drawing.gate_contact, drawing.finger, drawing.contact_column
 
 # npn array, q1 in the centre group
-PITCH_X, PITCH_Y = 6.7, 7.11
-kit = db.Layout()
-kit.read(KIT + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-npn = layout.create_cell("npn13G2")
-npn.copy_tree(kit.cell("npn13G2"))
+PITCH_X, PITCH_Y = NPN_PITCH
+npn = drawing.kit_cell("npn13G2")
 
 
 def centre(column, row):
@@ -407,5 +331,4 @@ rect("metal3", junctions[0] - 0.15, y - 0.15, junctions[0] + 0.15, BANK_Y + 1.15
 via(junctions[0], BANK_Y + 1.0, "metal1", "metal3")
 label("t16", "metal3", junctions[0], y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write()
