@@ -6,8 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: main test layout signoff check clean crossings operating curves model characteristics yield spread
 
-# the whole ip at the typical corner
-main:
+# the whole ip at the typical corner, on the drawn blocks
+main: layout
 	signoff sim signoff/dartrim.toml main --corner tt
 
 # the core drawn from the kit's devices, and its picture for the documents

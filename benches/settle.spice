@@ -1,4 +1,6 @@
-* settling time of each output from tref, and its final value against the operating point in ref_*
+* settling time of each output from tref, to its final value
+* a final value more than 10 % from ref_* is not the live loop's, so the output never settled
+* within the run and the whole run after tref counts
 foreach out vmsnk0 vmsnk1 vmsrc0 vmsrc1
   let current = i($out)
   let final = current[length(current) - 1]
@@ -12,11 +14,12 @@ foreach out vmsnk0 vmsnk1 vmsrc0 vmsrc1
   if thigh > tlow
     let last_exit = thigh
   end
+  if abs(final - ref_$out) > 0.1 * abs(ref_$out)
+    let last_exit = time[length(time) - 1]
+  end
   let settle_us = (last_exit - tref) * 1e6
   if settle_us < 0
     let settle_us = 0
   end
-  if abs(final - ref_$out) < 0.1 * abs(ref_$out)
-    print settle_us
-  end
+  print settle_us
 end
