@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout signoff check clean crossings operating curves model characteristics yield spread
+.PHONY: main test layout symbol signoff check clean crossings operating curves model characteristics yield spread
 
 # the whole ip at the typical corner, on the drawn blocks
 main: layout
@@ -14,6 +14,10 @@ main: layout
 layout:
 	$(PYTHON_EXE) layout/dartrim_core.py
 	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png
+
+# the xschem symbol of the macro, written from the top level's port list
+symbol:
+	$(PYTHON) cells/symbol.py > cells/dartrim.sym
 
 test:
 	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
