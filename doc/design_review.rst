@@ -8,7 +8,10 @@ findings of that review, and the twelfth comes from a second review of the
 plan. The rows after it come from the review of the first stage, which read
 its netlists and waveforms, re-ran it at crossings that the three corners
 leave out, and checked the plan for the drawn core and the model by
-reading and arithmetic. The table keeps each finding with its severity, the
+reading and arithmetic. The last seven rows come from a review of the
+drawn core and the model, which read their netlists, benches and runs and
+started the project from a fresh clone, and from a review by reading and
+arithmetic of the plan's zero-TC sink. The table keeps each finding with its severity, the
 fix that was adopted, and the row, bench or test that covers it now. A
 cover that does not exist yet is marked "not built yet".
 
@@ -28,8 +31,8 @@ cover that does not exist yet is marked "not built yet".
      - Breaks rows centre_code_mismatch and iout_trimmed_mismatch.
      - Q1 is four instances and Q2 thirty-two, in a 3x3 common centroid of
        2x2 groups, which brings the sigma to 2.6 %. The string has 50 fixed
-       units of about 850 Ohm, with steps of 1.2 to 2.0 %, which leaves at
-       least 4.1 sigma to codes 2 and 29 at every corner.
+       units of about 850 Ohm, with steps of 1.2 to 2.0 %. The yield record
+       leaves at least 3.8 sigma to codes 2 and 29 (fast_hot, to code 2).
      - Rows centre_code_mismatch and iout_trimmed_mismatch (bench trim,
        20 fixed-seed samples at tt, slow_cold and fast_hot).
    * - The kit's nf of 1.018 makes the VBE difference 54.8 mV instead of
@@ -263,3 +266,59 @@ cover that does not exist yet is marked "not built yet".
        lists dartrim_core alone, and bench core includes dartrim_bias,
        dartrim_start and dartrim_ctl as schematics in its deck.
      - LVS of the core, and row core_current at three corners.
+   * - On a fresh clone, ``make main``, the first command of the README,
+       stopped because the core's layout key needs the drawn GDS and the
+       target did not draw it.
+     - A new user's first command fails.
+     - ``make main`` draws every block and the macro before it simulates,
+       and CI runs it first on its clean checkout.
+     - .ci/run on a clean clone.
+   * - The planted fault startup_sense_on_vbp voided the startup runs of its
+       faulty copy with a failed operating point (tt at both temperatures,
+       fast_hot at -40 C). signoff counts a void run as a crash, and a crash
+       is no catch, so the fault stood as a listed miss.
+     - A planted fault that the benches could not catch.
+     - The startup bench needs no operating point. It trims by the
+       production law from a 27 C transient at code 16, then ramps at the
+       bench temperature, and holds the outputs against a PTAT reference of
+       1.00 uA at 27 C. An output that never comes within 10 % of it
+       prints the whole run as its settling time.
+     - The [[fault]] entry on row startup, caught at tt, slow_cold and
+       fast_hot.
+   * - The model's output noise was four constants copied from a run of
+       ``make curves`` outside CI, where the model's parameters must come
+       from the block simulations that CI runs.
+     - A part of the specification's model not built as asked.
+     - The model carries noise as an equation of the string, the npn
+       stacks, M1/M2, M3/M4 and each output's own mirror, each scaled to
+       the output, with its parameters fitted from .noise runs of the
+       blocks in the model bench's session.
+     - Row model_noise at tt, the model's density at 10 Hz and 10 kHz
+       against .noise on the whole circuit.
+   * - With isnkz = a I_PTAT + VBE/Rc and Rc switched by the PTAT trim
+       bits, the PTAT code corrects an error that the CTAT part never
+       carried, which would put up to 6 % of error into isnkz.
+     - Breaks isnkz's own rows.
+     - Rc gets a trim of its own, set from isnkz after the PTAT code.
+     - Not built yet.
+   * - Rc of about 1 MOhm in rppd units 2 um wide takes about 26,000 um2,
+       twice the drawn core.
+     - Breaks the macro's area budget.
+     - Rc in narrower units, or a smaller Rc at a higher current copied
+       down, in a block under 5,000 um2.
+     - Not built yet.
+   * - The copy of M1 that forces Q1's node across Rc matches M1's VGS
+       only at 27 C, since M1's current is PTAT and the copy's CTAT.
+     - Breaks isnkz's drift row and the model's agreement on it.
+     - The VGS difference is part of isnkz's equation, in the sizing and
+       in the model.
+     - Not built yet.
+   * - The plan claimed at least 4.1 sigma of centring margin at every
+       corner. The 1000-sample yield record gives 3.8 sigma at fast_hot (to
+       code 2), and the 20-sample transistor run's sigma gives 3.5.
+     - An own budget not met, with about 0.5 % risk per 20-sample run to
+       row centre_code_mismatch.
+     - The recorded margin is stated in the plan, the README and the
+       datasheet. A smaller loop spread (more npn units, a larger M1/M2)
+       would restore 4.1 sigma and is not planned.
+     - The yield record's margin columns, and row centre_code_mismatch.

@@ -311,3 +311,44 @@ Trim bench voided by a falling current
    does. It now finds the centring code by walking from the trimmed code
    to the two codes around 1.00 uA, and leaves the figure out only where
    the current falls between them.
+
+Start-up bench voided by its operating point
+============================================
+
+:Seen: Under the planted fault startup_sense_on_vbp the startup bench's
+   operating point failed at tt at both temperatures and at fast_hot at
+   -40 C, and signoff counted each void run as a crash, so the fault stood
+   as a listed miss.
+:Cause: The bench took its trim code and its reference from an operating
+   point and a search on the live loop, which a loop that cannot start
+   voids before any figure is printed.
+:Fix: The bench uses no operating point and no search. A short transient
+   reads the bench temperature, a 10 us ramp at 27 C and code 16 gives the
+   production trim's code, and the ramps at the bench temperature are held
+   against a PTAT reference of 1.00 uA at 27 C. An output that never comes
+   within 10 % of it prints the whole run as its settling time, so the
+   fault is now caught at every corner.
+
+Trim code taken at the bench temperature
+========================================
+
+:Seen: The first version of that start-up bench gave codes near the ends
+   of the range at -40 and 125 C, and its outputs settled far from 1 uA.
+:Cause: It measured the code-16 current at the bench temperature, where
+   the PTAT current is about 22 % below or 33 % above its 27 C value, and
+   fed that to the production law, which expects a measurement at 27 C.
+:Fix: The code comes from a transient at 27 C (``option temp``), and the
+   temperature is set back to the bench's before the ramps, as on the
+   tester, which trims once at 27 C.
+
+Metal4 notch between stubs of one net
+=====================================
+
+:Seen: The first assembled macro failed the kit's Metal4 spacing and
+   Via3 rules where two stubs of one net came down 0.4 um apart onto the
+   same channel track.
+:Cause: Each stub landed on the track with a via of its own, and two vias
+   of one net closer than the via pitch leave a notch and a via space
+   under the minimum.
+:Fix: Stubs of one net closer than 1.2 um share one via to the track and
+   one Metal4 bar across them.
