@@ -19,7 +19,4 @@ xpd1 vbnc enb vss vss sg13_hv_nmos w=1u l=1u
 xpd2 vbnc2 enb vss vss sg13_hv_nmos w=1u l=1u
 xpd3 vbpc en vdd vdd sg13_hv_pmos w=1u l=1u
 
-* wire load
-xc1 vbnc vss cparasitic c=50f
-
 .ends dartrim_bias
