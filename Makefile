@@ -10,9 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 main: layout
 	signoff sim signoff/dartrim.toml main --corner tt
 
-# the core drawn from the kit's devices, and its picture for the documents
+# the blocks drawn from the kit's devices, and the core's picture for the documents
 layout:
 	$(PYTHON_EXE) layout/dartrim_core.py
+	$(PYTHON_EXE) layout/dartrim_out.py
+	$(PYTHON_EXE) layout/dartrim_ctl.py
 	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png
 
 # the xschem symbol of the macro, written from the top level's port list
