@@ -6,16 +6,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: main test layout lef symbol signoff check clean crossings operating curves model characteristics yield spread
 
-# the whole ip at the typical corner, on the drawn blocks
-main: layout
+# the whole ip at the typical corner, on the drawn blocks, and the macro's lef
+main: lef
 	signoff sim signoff/dartrim.toml main --corner tt
 
-# the blocks drawn from the kit's devices, and the core's picture for the documents
+# every block drawn from the kit's devices, the macro assembled from them, and their pictures
+BLOCKS := dartrim_core dartrim_bias dartrim_start dartrim_out dartrim_ctl
 layout:
-	$(PYTHON_EXE) layout/dartrim_core.py
-	$(PYTHON_EXE) layout/dartrim_out.py
-	$(PYTHON_EXE) layout/dartrim_ctl.py
-	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
+	$(PYTHON_EXE) layout/dartrim.py
+	$(PYTHON_EXE) layout/picture.py build/gds/dartrim_core.gds doc/dartrim_core.png 800 450
+	$(PYTHON_EXE) layout/picture.py build/gds/dartrim.gds doc/dartrim.png 480 560
 
 # the xschem symbol of the macro, written from the top level's port list
 symbol:

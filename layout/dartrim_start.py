@@ -167,4 +167,10 @@ rect("metal1", PAD["enb"] - 0.2, gate_y - 0.2, PAD["enb"] + 0.2, gate_y + 0.2)
 column("enb", gate_y)
 rect("thickox", 26.2, 2.5, 31.5, 10.5)
 
+# inner nets named on metal, so that the extracted netlist keeps the names that benches set
+label("ss", "metal1", 20.0, RAIL_Y)
+label("kick", "metal1", KICK, 24.0)
+label("seed", "metal1", SEED_X, 20.0)
+label("sense", "metal2", SENSE_DRAIN, 28.0)
+
 drawing.write()

@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+width, height = int(sys.argv[3]), int(sys.argv[4])
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -13,4 +14,4 @@ view.load_layout(gds)
 view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 800, 450)
+view.save_image(png, width, height)
