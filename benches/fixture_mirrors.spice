@@ -22,5 +22,8 @@ vq1 xpair.q1 0 0.7
 vq2 xpair.q2 0 0.7
 vpaircopy pair_n1p 0 1.3
 
+* noiseless 1 V/A copy of m3's current, since .noise reads only node voltages
+hpaircopy noise_paircopy 0 vpaircopy 1
+
 .nodeset v(vbp)={vdd-1.1} v(pair_vbp)={vdd-1.1} v(pair_vbn)=1.3 v(vbpc)={vdd-1.5} v(vbnc)=1.8
 + v(vbnc2)=1.0

@@ -14,6 +14,22 @@ COLD, HOT = -40, 125
 TAP_NAMES = ("re", "t16", "t8", "t4", "t2", "t1")
 AMMETERS = ("vmsnk0", "vmsnk1", "vmsrc0", "vmsrc1")
 
+# blocks fitted up to 10 kHz, below the whole loop's roll-off near 20 kHz
+BLOCK_SWEEP = "dec 4 0.1 10k"
+WHOLE_SWEEP = "dec 1 10 10k"
+COMPARED = {"10hz": 10.0, "10khz": 10e3}
+NOISE_OUTPUTS = {"isnk0": "vmsnk0", "isrc0": "vmsrc0"}
+
+# printed as roots, flicker at 1 Hz
+NOISE_UNITS = {
+    "q1": (1e9, "nv_rthz"),
+    "q2": (1e9, "nv_rthz"),
+    "pair": (1e6, "ppm_rthz"),
+    "mirror": (1e6, "ppm_rthz"),
+    "source": (1e6, "ppm_rthz"),
+    "sink": (1e6, "ppm_rthz"),
+}
+
 CIRCUITS = {
     "array": ("npn array and trim string", ["drive.spice", "fixture_array.spice"], 0),
     "mirrors": (
@@ -21,8 +37,23 @@ CIRCUITS = {
         ["drive.spice", "loads.spice", "fixture_mirrors.spice"],
         RECORD_CODE,
     ),
-    "whole": ("the whole ip", ["whole.spice"], RECORD_CODE),
+    "mirror_noise": (
+        "pmos mirror and output block",
+        ["drive.spice", "loads.spice", "fixture_mirror_noise.spice", "noise_outputs.spice"],
+        RECORD_CODE,
+    ),
+    "whole": ("the whole ip", ["whole.spice", "noise_outputs.spice"], RECORD_CODE),
 }
+
+
+def noise(session, folder, name, output, source, sweep=BLOCK_SWEEP):
+    # plots destroyed first, so that the spectrum is always in noise1
+    session.run(
+        "destroy all",
+        f"noise {output} {source} {sweep}",
+        "setplot noise1",
+        f"wrdata {folder / f'noise_{name}.txt'} onoise_spectrum",
+    )
 
 
 def measure(session, folder):
@@ -46,6 +77,12 @@ def measure(session, folder):
         string[code] = drop / FORCED
     (base,) = session.values("base", "v(xcore.q1)")
 
+    # each diode stack and the whole string at code 0, every switch open
+    session.run("alterparam code = 0", "reset", "alter @iq1[acmag] = 1")
+    noise(session, folder, "q1", "v(xcore.q1)", "iq1")
+    noise(session, folder, "q2", "v(xcore.q2, xcore.re)", "iq1")
+    noise(session, folder, "string", "v(xcore.re)", "iq1")
+
     # the pair's m1 first sets the gate voltage at which both copies of m3 are held
     session.run(f"source {folder / 'mirrors.cir'}", f"alter vq1 = {base}", f"alter vq2 = {base}", "op")
     (gate,) = session.values("gate", "v(pair_vbn)")
@@ -60,6 +97,17 @@ def measure(session, folder):
         f"dc vsupply {low} {high} {step}",
         f"wrdata {folder / 'mirror.txt'} {outputs}",
     )
+    session.run("alter @ipair[acmag] = 1")
+    noise(session, folder, "pair", "v(noise_paircopy)", "ipair")
+
+    # m3 and m4 alone, and each output with m4 and its own mirror
+    session.run(f"source {folder / 'mirror_noise.cir'}", "op")
+    fixture = dict(zip(("mirror",) + tuple(NOISE_OUTPUTS), session.values(
+        "fixture", "i(vmirrorcopy)", *[f"i({name})" for name in NOISE_OUTPUTS.values()]
+    )))
+    noise(session, folder, "mirror", "v(noise_mirrorcopy)", "imirror")
+    for name in NOISE_OUTPUTS:
+        noise(session, folder, name, f"v(noise_{name})", "imirror")
 
     # the transistors trimmed as in production: code 16, the law's code, then that code
     session.run(f"source {folder / 'whole.cir'}", "op")
@@ -70,7 +118,11 @@ def measure(session, folder):
     session.run(f"alterparam code = {result.code}", "reset", "op")
     trimmed = session.values("trimmed", *[f"i({name})" for name in AMMETERS])
 
-    return string, base, gate, copy, result.code, dict(zip(model.OUTPUTS, trimmed))
+    session.run("alter @vsupply[acmag] = 1")
+    for name in NOISE_OUTPUTS:
+        noise(session, folder, f"whole_{name}", f"v(noise_{name})", "vsupply", WHOLE_SWEEP)
+
+    return string, base, gate, copy, fixture, result.code, dict(zip(model.OUTPUTS, trimmed))
 
 
 def read_table(path, columns):
@@ -97,16 +149,50 @@ def read_table(path, columns):
 
 
 def crossing(xs, ys, target):
+    # the crossing and the slope of its segment
     for index in range(len(xs) - 1):
         low, high = ys[index] - target, ys[index + 1] - target
+        slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
         if low == 0:
-            return xs[index]
+            return xs[index], slope
         if low * high < 0:
-            return xs[index] + (xs[index + 1] - xs[index]) * low / (low - high)
+            return xs[index] + (xs[index + 1] - xs[index]) * low / (low - high), slope
     raise BenchError(f"mirror output never crosses {target:g} A in the pair's sweep")
 
 
-def fit(folder, corner, string, base, copy):
+def spectrum(folder, name):
+    frequencies, densities = read_table(folder / f"noise_{name}.txt", 1)
+    return frequencies, [value**2 for value in densities]
+
+
+def fit_block_noise(folder, temp, string_ohm, fixture):
+    spectra = {name: spectrum(folder, name) for name in model.BLOCK_SPECTRA}
+    frequencies = spectra["q1"][0]
+    for name, (other, _) in spectra.items():
+        if len(other) != len(frequencies) or any(abs(a / b - 1) > 1e-6 for a, b in zip(other, frequencies)):
+            raise BenchError(f"noise_{name}.txt holds other frequencies than noise_q1.txt")
+    currents = {"string": FORCED, "pair": FORCED} | fixture
+    try:
+        return model.fit_groups(frequencies, {name: power for name, (_, power) in spectra.items()},
+                                currents, string_ohm, temp)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+
+
+def whole_noise(folder):
+    found = {}
+    for name in NOISE_OUTPUTS:
+        frequencies, densities = read_table(folder / f"noise_whole_{name}.txt", 1)
+        found[name] = {}
+        for label, frequency in COMPARED.items():
+            matches = [value for at, value in zip(frequencies, densities) if abs(at / frequency - 1) < 1e-6]
+            if len(matches) != 1:
+                raise BenchError(f"noise_whole_{name}.txt holds no point at {frequency:g} Hz")
+            found[name][label] = matches[0]
+    return found
+
+
+def fit(folder, corner, temp, string, base, copy, fixture):
     array0 = read_table(folder / "array0.txt", 2 + len(TAP_NAMES))
     temps, q1, q2, re = array0[0], array0[1], array0[2], array0[3]
     dvbe = [base1 - base2 + emitter for base1, base2, emitter in zip(q1, q2, re)]
@@ -131,7 +217,7 @@ def fit(folder, corner, string, base, copy):
 
     mirror_error = copy / FORCED - 1
     pair = read_table(folder / "pair.txt", 1)
-    held = crossing(pair[0], pair[1], FORCED)
+    held, pair_slope = crossing(pair[0], pair[1], FORCED)
     offset = model.fit_offset(held - base, mirror_error, nf, model.REFERENCE_TEMP)
 
     mirror = read_table(folder / "mirror.txt", len(AMMETERS))
@@ -153,6 +239,8 @@ def fit(folder, corner, string, base, copy):
         offset_v=offset,
         gains=gains,
         supply=supply,
+        pair_source_v=FORCED / abs(pair_slope),
+        noise=fit_block_noise(folder, temp, string[0], fixture),
     )
     return parameters, mirror_error
 
@@ -172,16 +260,16 @@ def run():
         (folder / f"{name}.cir").write_text(circuit(title, header, netlist, includes, code))
 
     with Session(folder, "model") as session:
-        string, base, gate, copy, code, measured = measure(session, folder)
-    parameters, mirror_error = fit(folder, corner, string, base, copy)
+        string, base, gate, copy, fixture, code, measured = measure(session, folder)
+    parameters, mirror_error = fit(folder, corner, temp, string, base, copy, fixture)
     parameters.save(folder / "model.json")
 
-    return parameters, mirror_error, code, measured, temp, vdd
+    return parameters, mirror_error, code, measured, whole_noise(folder), temp, vdd
 
 
 def main():
     try:
-        parameters, mirror_error, code, measured, temp, vdd = run()
+        parameters, mirror_error, code, measured, transistor_noise, temp, vdd = run()
     except (BenchError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -209,6 +297,28 @@ def main():
         print(f"transistors_ua = {actual:.5f}")
         print(f"model_ua = {predicted:.5f}")
         print(f"error_pct = {100 * abs(predicted - actual) / actual:.4f}")
+
+    print(f"pair_source_mv = {1e3 * parameters.pair_source_v:.3f}")
+    string = parameters.noise["string"]
+    print(f"noise_string_flicker_ppm_rthz = {1e6 * math.sqrt(string['flicker']):.5g}")
+    print(f"noise_string_thermal_ratio = {string['white']:.5f}")
+    print(f"noise_string_slope = {string['slope']:.3f}")
+    for group, (scale, unit) in NOISE_UNITS.items():
+        terms = parameters.noise[group]
+        print(f"noise_{group}_flicker_{unit} = {scale * math.sqrt(terms['flicker']):.5g}")
+        print(f"noise_{group}_white_{unit} = {scale * math.sqrt(terms['white']):.5g}")
+        print(f"noise_{group}_slope = {terms['slope']:.3f}")
+
+    errors = []
+    for name in NOISE_OUTPUTS:
+        for label, frequency in COMPARED.items():
+            predicted = model.noise_density(parameters, name, frequency, temp, code)
+            actual = transistor_noise[name][label]
+            print(f"{name}_model_{label}_pa_rthz = {1e12 * predicted:.4f}")
+            print(f"{name}_transistors_{label}_pa_rthz = {1e12 * actual:.4f}")
+            errors.append(100 * abs(predicted - actual) / actual)
+    for error in errors:
+        print(f"noise_error_pct = {error:.3f}")
     return 0
 
 

@@ -55,6 +55,8 @@ class Parameters:
     offset_v: float
     gains: dict
     supply: float
+    pair_source_v: float
+    noise: dict
 
     def __post_init__(self):
         _check(self)
@@ -89,6 +91,11 @@ class Parameters:
             if not isinstance(values[name], (list, tuple)):
                 raise ValueError(f"{name} is not a list")
             values[name] = tuple(values[name])
+        if isinstance(values["noise"], dict):
+            values["noise"] = {
+                group: dict(terms) if isinstance(terms, dict) else terms
+                for group, terms in values["noise"].items()
+            }
         return cls(**values)
 
 
@@ -103,7 +110,7 @@ def _check(parameters):
     if not isinstance(parameters.corner, str) or not parameters.corner:
         raise ValueError("corner is not named")
     for name in ("nf", "tnf", "unit_ohm", "unit_tc1", "unit_tc2", "switch_tc1", "switch_tc2",
-                 "offset_v", "supply"):
+                 "offset_v", "supply", "pair_source_v"):
         _number(name, getattr(parameters, name))
     for name in ("weights", "switch_ohm"):
         values = getattr(parameters, name)
@@ -123,6 +130,26 @@ def _check(parameters):
         raise ValueError(f"unit resistance {parameters.unit_ohm} Ohm outside 100..10000")
     if not all(0 < value < 2 for value in parameters.gains.values()):
         raise ValueError("an output gain lies outside 0..2")
+    if not 0 < parameters.pair_source_v < 0.5:
+        raise ValueError(f"pair source voltage {parameters.pair_source_v} V outside 0..0.5")
+    _check_noise(parameters.noise)
+
+
+def _check_noise(noise):
+    if not isinstance(noise, dict) or sorted(noise) != sorted(NOISE_GROUPS):
+        raise ValueError("noise must name exactly " + ", ".join(NOISE_GROUPS))
+    for group, terms in noise.items():
+        if not isinstance(terms, dict) or sorted(terms) != sorted(NOISE_TERMS):
+            raise ValueError(f"noise of {group} must name exactly " + ", ".join(NOISE_TERMS))
+        for name, value in terms.items():
+            _number(f"{group} {name}", value)
+        if terms["flicker"] < 0 or terms["white"] < 0:
+            raise ValueError(f"noise of {group} is negative")
+        if not 0.5 <= terms["slope"] <= 2:
+            raise ValueError(f"flicker slope of {group} {terms['slope']} outside 0.5..2")
+    # the string's white term is its ratio to 4kTR, which a poly resistor holds near 1
+    if not 0.5 < noise["string"]["white"] < 2:
+        raise ValueError(f"string thermal noise {noise['string']['white']} times 4kTR outside 0.5..2")
 
 
 # nf(T) = nf (1 + tnf (T - 27))
@@ -145,13 +172,17 @@ def switch_resistance(parameters, bit, temp):
     return parameters.switch_ohm[bit] * scale
 
 
+def string_units(parameters, code):
+    bits = code_bits(code)
+    return STRING_UNITS - sum(weight for bit, weight in zip(bits, parameters.weights) if bit)
+
+
 # R(code, T) = r_u(T) (81 - sum of the set bits' weights) + the closed switches;
 # with every weight at 2^bit this is r_u (81 - code) plus the switches
 def resistance(parameters, code, temp):
     bits = code_bits(code)
-    removed = sum(weight for bit, weight in zip(bits, parameters.weights) if bit)
     switches = sum(switch_resistance(parameters, index, temp) for index, bit in enumerate(bits) if bit)
-    return unit_resistance(parameters, temp) * (STRING_UNITS - removed) + switches
+    return unit_resistance(parameters, temp) * string_units(parameters, code) + switches
 
 
 def loop_current(parameters, temp, code):
@@ -262,17 +293,205 @@ def fit_outputs(supplies, currents, reference):
     return gains, sum(slopes) / len(slopes)
 
 
-# output current noise, carried as figures and not computed: .noise on the transistors at tt,
-# 27 C, code 16, extracted core, bench noise of make curves (isnk0 stands for both sinks and
-# isrc0 for both sources); amperes per root hertz at 10 Hz and 10 kHz, amperes rms over
-# 0.1 Hz to 100 kHz
-NOISE = {
-    "sink": {"density_10hz": 14.72e-12, "density_10khz": 1.433e-12, "rms": 390.9e-12},
-    "source": {"density_10hz": 14.37e-12, "density_10khz": 1.370e-12, "rms": 370.9e-12},
-}
+# output current noise
+
+# each group is K / f^a + W at 1 uA: V^2/Hz for q1 and q2, relative current noise for the mosfets
+# (the pair for m1 and m2 together, the mirror for one of m3 and m4), and for the string one unit's
+# relative resistance noise (K) and its white noise over 4kTR (W)
+NOISE_GROUPS = ("string", "q1", "q2", "pair", "mirror", "source", "sink")
+NOISE_TERMS = ("flicker", "slope", "white")
+NOISE_CURRENT = 1e-6
 
 
-def output_noise(output):
+def own_group(output):
     if output not in OUTPUTS:
         raise ValueError(f"unknown output {output!r}")
-    return NOISE["sink" if output.startswith("isnk") else "source"]
+    return "sink" if output.startswith("isnk") else "source"
+
+
+# x: a relative error e of m3 against m4 moves the loop current by x e, since the extra current
+# in m1's branch lifts q1's diode by nf VT e and m1's source by its own I/gms times e, while the
+# loop holds nf VT ln 8 + V_os across R
+def mirror_transfer(parameters, temp):
+    diode = emission(parameters, temp) * thermal_voltage(temp)
+    return (diode + parameters.pair_source_v) / (delta_vbe(parameters, temp) + parameters.offset_v)
+
+
+# S_k(f, T, code) = g_k^2 [(S_string + S_q1 + S_q2 + V_s^2 S_pair) / R(code, T)^2
+#                          + I^2 S_mirror (x^2 + (1 + x)^2)] + I_k^2 S_own(k),
+# each share returned as (K, a, W) in A^2/Hz
+def noise_terms(parameters, output, temp, code):
+    group = own_group(output)
+    noise = parameters.noise
+    loop = loop_current(parameters, temp, code)
+    string_ohm = resistance(parameters, code, temp)
+    gain = parameters.gains[output]
+    own = current(parameters, output, temp, REFERENCE_VDD, code)
+    kelvin = temp + KELVIN
+    transfer = mirror_transfer(parameters, temp)
+
+    # white terms follow 4kTR, the npn's shot noise 2q (nf VT)^2 / I and the mosfets' 1/I;
+    # flicker terms and the pair's I/gms stay at their fitted values
+    shot = NOISE_CURRENT / loop
+    diode = emission(parameters, temp) * thermal_voltage(temp)
+    diode_shot = (diode / (parameters.nf * thermal_voltage(REFERENCE_TEMP))) ** 2 * shot
+
+    def scaled(name, scale, white):
+        terms = noise[name]
+        return scale * terms["flicker"], terms["slope"], scale * white * terms["white"]
+
+    series = (gain / string_ohm) ** 2
+    string = noise["string"]
+    unit_drop = loop * unit_resistance(parameters, temp)
+    return {
+        "string": (
+            series * string_units(parameters, code) * unit_drop**2 * string["flicker"],
+            string["slope"],
+            series * string["white"] * 4 * BOLTZMANN * kelvin * string_ohm,
+        ),
+        "q1": scaled("q1", series, diode_shot),
+        "q2": scaled("q2", series, diode_shot),
+        "pair": scaled("pair", series * parameters.pair_source_v**2, shot),
+        # m3 enters the loop by x, and m4 by x and once more directly, since an output copies
+        # m4's gate and not its current
+        "mirror": scaled("mirror", (gain * loop) ** 2 * (transfer**2 + (1 + transfer) ** 2), shot),
+        group: scaled(group, own**2, NOISE_CURRENT / own),
+    }
+
+
+def noise_density(parameters, output, frequency, temp, code):
+    _number("frequency", frequency)
+    if frequency <= 0:
+        raise ValueError(f"frequency {frequency} Hz is not positive")
+    terms = noise_terms(parameters, output, temp, code).values()
+    return math.sqrt(sum(flicker / frequency**slope + white for flicker, slope, white in terms))
+
+
+def noise_rms(parameters, output, low, high, temp, code):
+    for name, value in (("low", low), ("high", high)):
+        _number(name, value)
+    if not 0 < low < high:
+        raise ValueError(f"band {low} to {high} Hz is not a band")
+    total = 0.0
+    for flicker, slope, white in noise_terms(parameters, output, temp, code).values():
+        if abs(slope - 1) < 1e-9:
+            total += flicker * math.log(high / low)
+        else:
+            total += flicker * (high ** (1 - slope) - low ** (1 - slope)) / (1 - slope)
+        total += white * (high - low)
+    return math.sqrt(total)
+
+
+# K, a and W of S(f) = K / f^a + W from a .noise spectrum in units per root hertz
+def fit_noise(frequencies, densities):
+    import numpy
+
+    if len(frequencies) != len(densities):
+        raise ValueError(f"{len(frequencies)} frequencies against {len(densities)} densities")
+    if len(frequencies) < 6:
+        raise ValueError("a noise fit needs at least six frequencies")
+    for value in list(frequencies) + list(densities):
+        _number("noise spectrum", value)
+    if min(frequencies) <= 0 or min(densities) <= 0:
+        raise ValueError("a noise spectrum holds a frequency or density that is not positive")
+    if max(frequencies) / min(frequencies) < 1e3:
+        raise ValueError("a noise fit needs three decades")
+
+    # relative least squares for K and W at each slope on a grid, and the slope of least error
+    frequency = numpy.array(frequencies, dtype=float)
+    spectrum = numpy.array(densities, dtype=float) ** 2
+    best = None
+    for slope in numpy.arange(0.5, 2.0 + 1e-9, 0.001):
+        columns = numpy.vstack([frequency**-slope / spectrum, 1 / spectrum]).T
+        for keep in ((0, 1), (0,), (1,)):
+            solution, *_ = numpy.linalg.lstsq(columns[:, keep], numpy.ones(len(frequency)), rcond=None)
+            if min(solution) >= 0:
+                break
+        terms = numpy.zeros(2)
+        terms[list(keep)] = solution
+        error = float(numpy.sum((columns @ terms - 1) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(terms[0]), float(slope), float(terms[1]))
+    _, flicker, slope, white = best
+    return {"flicker": flicker, "slope": round(slope, 3), "white": white}
+
+
+# block spectra on shared frequencies, V^2/Hz across q1, q2 and the string, A^2/Hz in m3's copy
+# (pair, mirror) and in each output
+BLOCK_SPECTRA = ("q1", "q2", "string", "pair", "mirror", "isnk0", "isrc0")
+BLOCK_CURRENTS = ("string", "pair", "mirror", "isnk0", "isrc0")
+
+
+def fit_groups(frequencies, spectra, currents, string_ohm, temp):
+    if not isinstance(spectra, dict) or sorted(spectra) != sorted(BLOCK_SPECTRA):
+        raise ValueError("block spectra must name exactly " + ", ".join(BLOCK_SPECTRA))
+    if not isinstance(currents, dict) or sorted(currents) != sorted(BLOCK_CURRENTS):
+        raise ValueError("block currents must name exactly " + ", ".join(BLOCK_CURRENTS))
+    for name, value in currents.items():
+        _number(f"current of {name}", value)
+        if value <= 0:
+            raise ValueError(f"current of {name} is not positive")
+    _number("string resistance", string_ohm)
+    _number("temperature", temp)
+    for name, values in spectra.items():
+        if len(values) != len(frequencies):
+            raise ValueError(f"{name}: {len(values)} densities against {len(frequencies)} frequencies")
+
+    # m3 and m4 are alike, so m4 is half of the mirror's copy, and every output carries it too
+    m4 = [value / 2 for value in spectra["mirror"]]
+    relative = {
+        "string": spectra["string"],
+        "q1": spectra["q1"],
+        "q2": spectra["q2"],
+        "pair": [(pair - mirror) / currents["pair"] ** 2 for pair, mirror in zip(spectra["pair"], spectra["mirror"])],
+        "mirror": [value / currents["mirror"] ** 2 for value in m4],
+        "source": [(own - shared) / currents["isrc0"] ** 2 for own, shared in zip(spectra["isrc0"], m4)],
+        "sink": [(own - shared) / currents["isnk0"] ** 2 for own, shared in zip(spectra["isnk0"], m4)],
+    }
+    noise = {}
+    for group in NOISE_GROUPS:
+        if min(relative[group]) <= 0:
+            raise ValueError(f"{group} noise is not positive at every frequency of the block runs")
+        try:
+            noise[group] = fit_noise(frequencies, [math.sqrt(value) for value in relative[group]])
+        except ValueError as error:
+            raise ValueError(f"{group} noise: {error}") from None
+
+    # the string as one unit's relative resistance noise, and its white noise over 4kTR
+    unit_drop = currents["string"] * string_ohm / STRING_UNITS
+    noise["string"]["flicker"] /= STRING_UNITS * unit_drop**2
+    noise["string"]["white"] /= 4 * BOLTZMANN * (temp + KELVIN) * string_ohm
+    return noise
+
+
+def main(arguments=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m dartrim.model",
+                                     description="Output current noise of the model from a fitted parameter set")
+    parser.add_argument("parameters", help="model.json as the model bench writes it")
+    parser.add_argument("--output", choices=OUTPUTS, default="isnk0")
+    parser.add_argument("--code", type=int, default=16)
+    parser.add_argument("--temp", type=float, default=REFERENCE_TEMP, help="C")
+    parser.add_argument("--frequency", type=float, nargs="+", default=[10.0, 10e3], help="Hz")
+    parser.add_argument("--band", type=float, nargs=2, default=[0.1, 10e3], metavar=("LOW", "HIGH"), help="Hz")
+    options = parser.parse_args(arguments)
+
+    try:
+        parameters = Parameters.load(options.parameters)
+        densities = [(frequency, noise_density(parameters, options.output, frequency, options.temp, options.code))
+                     for frequency in options.frequency]
+        low, high = options.band
+        rms = noise_rms(parameters, options.output, low, high, options.temp, options.code)
+    except (OSError, ValueError, TypeError) as error:
+        parser.exit(1, f"model: {error}\n")
+
+    where = f"{options.output} at {options.temp:g} C, code {options.code}, {parameters.corner}"
+    for frequency, density in densities:
+        print(f"{where}: {1e12 * density:.4g} pA/sqrt(Hz) at {frequency:g} Hz")
+    print(f"{where}: {1e12 * rms:.4g} pA rms from {low:g} to {high:g} Hz")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

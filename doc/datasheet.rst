@@ -162,28 +162,42 @@ The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
      - 0.014
      - 0.018
      - 0.031
+   * - Model's noise against .noise, worst of four points (%, at most 20 at tt)
+     - 1.56
+     - 1.36
+     - 1.57
 
 Output noise
 ------------
 
-The output noise is carried by the model as figures from a .noise run on the transistors at tt, 27 C and code 16, with the extracted core (bench noise of ``make curves``). isnk0 stands for both sinks and isrc0 for both sources.
+The model computes the output noise density from the noise of each device group, fitted at each corner from .noise runs of the same blocks that give the current's parameters. Each group is carried as K/f^a + W and reaches the output through the loop. The string, each diode stack and the M1/M2 pair act in series with the VBE difference, so they reach the loop current as 1/R. A relative error of M3 against M4 moves the loop current by x times itself, with x = (nf VT + V_s) / (nf VT ln 8 + V_os) and V_s the pair's I/gms, and M4 enters once more directly because the outputs copy its gate. Each output's own mirror adds its noise directly. With V_s = 73 mV at tt, x is 1.8, so M3 and M4 carry about two thirds of the noise power at 10 Hz. The model holds below the loop's bandwidth, up to about 10 kHz. Above that the transistors' density falls (0.79 pA/sqrt(Hz) at 100 kHz on isnk0), while the model's stays white.
+
+The transistors' figures come from a .noise run at tt, 27 C and code 16, with the extracted core (bench noise of ``make curves``). The model's come from the parameters that the model bench fitted at tt in ``make model``, at the same code. isnk0 stands for both sinks and isrc0 for both sources. Row model_noise holds the model within 20 % of the whole circuit's .noise at 10 Hz and 10 kHz at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 28 24 24 24
 
    * - Output
      - At 10 Hz (pA/sqrt(Hz))
      - At 10 kHz (pA/sqrt(Hz))
      - 0.1 Hz to 100 kHz (pA rms)
-   * - isnk0
+   * - isnk0, transistors
      - 14.72
      - 1.433
      - 390.9
-   * - isrc0
+   * - isnk0, model
+     - 14.75
+     - 1.455
+     - not modelled
+   * - isrc0, transistors
      - 14.37
      - 1.370
      - 370.9
+   * - isrc0, model
+     - 14.39
+     - 1.391
+     - not modelled
 
 A separate rppd unit in the same run has a voltage noise density at 100 kHz of 1.00001 times 4kTR, so the kit's poly resistors make their thermal noise in ngspice.
 
@@ -208,7 +222,7 @@ Typical curves
 
 .. figure:: curve_noise.png
 
-   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz. Transistors with the extracted core, .noise, made by ``make curves``.
+   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz, and the model's density up to 10 kHz (dashed), within 1.6 % of the transistors'. Transistors with the extracted core, .noise, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
 
 Yield
 =====

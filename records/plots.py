@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt
 from runs import ROOT, abort_message, figures, netlists, run_folder, signoff_output
 
 sys.path.insert(0, str(ROOT))
-from dartrim.model import OUTPUTS, REFERENCE_VDD, Parameters, current
+from dartrim.model import OUTPUTS, REFERENCE_TEMP, REFERENCE_VDD, Parameters, current, noise_density
 
 COMMAND = "make curves"
 DOC = ROOT / "doc"
@@ -96,9 +96,9 @@ def mean_of_outputs(columns):
     return [sum(values) / len(values) for values in zip(*(columns[f"{name}_ua"] for name in OUTPUTS))]
 
 
-def note(axes, text):
-    axes.text(0.99, 0.02, text, transform=axes.transAxes, ha="right", va="bottom", fontsize=NOTE_SIZE,
-              color="0.3")
+def note(axes, text, side="right"):
+    x = 0.99 if side == "right" else 0.01
+    axes.text(x, 0.02, text, transform=axes.transAxes, ha=side, va="bottom", fontsize=NOTE_SIZE, color="0.3")
 
 
 def save(figure, name):
@@ -192,22 +192,35 @@ def startup_plot(found):
     save(figure, "curve_startup.png")
 
 
-def noise_plot(found):
+def noise_plot(found, parameters):
     run = found[("noise", "tt")]
+    if run["code"] is None:
+        raise CurveError("noise at tt printed no trim code")
     totals = figures(run["folder"] / "run.log", {"isnk0_rms_pa", "isrc0_rms_pa"})
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    deviation = 0.0
     for output in ("isnk0", "isrc0"):
         data = read_columns(run["folder"] / f"noise_{output}.txt")
         if f"{output}_rms_pa" not in totals:
             raise CurveError(f"noise at tt printed no {output}_rms_pa")
         total = totals[f"{output}_rms_pa"][0]
-        axes.loglog(data["frequency"], data["spectrum_pa_rthz"], label=f"{output}, {total:.0f} pA rms")
+        lines = axes.loglog(data["frequency"], data["spectrum_pa_rthz"], label=f"{output}, {total:.0f} pA rms")
+
+        # the model holds below the loop's bandwidth, so it is drawn and compared up to 10 kHz
+        band = [frequency for frequency in data["frequency"] if frequency <= 10e3 * (1 + 1e-9)]
+        model = [noise_density(parameters, output, frequency, REFERENCE_TEMP, run["code"]) * 1e12
+                 for frequency in band]
+        deviation = max([deviation] + [abs(fitted / simulated - 1) for fitted, simulated
+                                       in zip(model, data["spectrum_pa_rthz"])])
+        axes.loglog(band, model, "--", color=lines[0].get_color(), linewidth=1, label=f"{output}, model")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Current noise (pA/sqrt(Hz))")
     axes.set_title(f"Output current noise, tt, 27 C, code {run['code']}")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, title="rms from 0.1 Hz to 100 kHz", title_fontsize=8)
-    note(axes, f"{SOURCE}, .noise")
+    note(axes, f"{SOURCE}, .noise\n"
+               f"model: the model bench's parameters at {MODEL_CORNER},\n"
+               f"at most {deviation * 100:.1f}% from the transistors up to 10 kHz", side="left")
     save(figure, "curve_noise.png")
 
 
@@ -222,7 +235,7 @@ def main(arguments):
         supply_plot(found)
         code_plot(found)
         startup_plot(found)
-        noise_plot(found)
+        noise_plot(found, parameters)
         return 0
     sys.exit("usage: plots.py check PARAMETERS | draw FOLDER PARAMETERS")
 

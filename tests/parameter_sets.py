@@ -1,8 +1,9 @@
-from dartrim.model import BITS, OUTPUTS, Parameters
+from dartrim.model import BITS, NOISE_GROUPS, OUTPUTS, Parameters
 
 
 def ideal(**changes):
-    # an ideal core: exact binary weights, no switches, no offset, unit gains
+    # an ideal core: exact binary weights, no switches, no offset, unit gains, and a string that
+    # makes its thermal noise and nothing else
     values = dict(
         corner="tt",
         nf=1.0,
@@ -17,5 +18,8 @@ def ideal(**changes):
         offset_v=0.0,
         gains={name: 1.0 for name in OUTPUTS},
         supply=0.0,
+        pair_source_v=0.07,
+        noise={group: {"flicker": 0.0, "slope": 1.0, "white": 1.0 if group == "string" else 0.0}
+               for group in NOISE_GROUPS},
     )
     return Parameters(**(values | changes))

@@ -106,7 +106,36 @@ In the same session the whole circuit is trimmed as in production, and error_pct
 | trim code | 16 | 22 | 9 |
 | model against transistors (%) | 0.014 | 0.018 | 0.031 |
 
-The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`) lies about 5 % above the model's, inside the uncertainty of 20 samples. doc/yield.rst keeps the record. The output noise comes from .noise on the transistors at tt (bench noise of `make curves`, extracted core): 14.7 pA/sqrt(Hz) at 10 Hz, 1.43 pA/sqrt(Hz) at 10 kHz and 391 pA rms from 0.1 Hz to 100 kHz on a sink, and the model carries these figures. doc/datasheet.rst gathers the characteristics and curves.
+The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`) lies about 5 % above the model's, inside the uncertainty of 20 samples. doc/yield.rst keeps the record. doc/datasheet.rst gathers the characteristics and curves.
+
+The output noise is an equation of the same circuit. In the same session the model bench runs .noise on the blocks, driven by the same bench currents, and fits each device group's noise as S(f) = K/f^a + W from 0.1 Hz to 10 kHz. The groups reach output k as
+
+S_k(f, T, code) = g_k^2 [(S_string + S_q1 + S_q2 + V_s^2 S_pair) / R(code, T)^2 + I^2 S_mirror (x^2 + (1 + x)^2)] + I_k^2 S_own,k
+
+with I the loop current, I_k the output's current and x = (nf VT + V_s) / (nf VT ln 8 + V_os). A voltage noise in series with the VBE difference reaches the loop current as 1/R. This covers the string, each diode stack and the M1/M2 pair, whose current noise is referred to its sources by V_s, the pair's I/gms. A relative error e of M3 against M4 puts e more current into Q1's branch, which lifts Q1's diode by nf VT e and M1's source by V_s e, so the loop current moves by x e. M4 enters once more directly, since the outputs copy its gate and not its current. Each output's own mirror adds its noise directly. White terms follow 4kTR, the npn's shot noise (nf VT)^2/I and the MOSFETs' 1/I, while flicker terms and V_s stay at their 27 C fits.
+
+| Group | Block run | Carried as |
+|---|---|---|
+| String | npn array and string fixture at code 0, voltage across the string | one unit's relative resistance noise, and its white noise over 4kTR |
+| Q1, Q2 | the same run, voltage across each diode stack | voltage noise |
+| M1/M2 | pair fixture, M3's copy less the mirror's | relative current noise, and V_s from the pair's sweep |
+| M3/M4 | mirror fixture without the pair (benches/fixture_mirror_noise.spice), M3's copy | relative current noise of one device |
+| Own mirrors | the same fixture, isnk0 and isrc0 less M4's half of the copy | relative current noise of each output's own mirror |
+
+The mirror fixture for .noise leaves the pair out. With the pair, every operating point takes 3 to 5 s of gmin stepping, and each .noise run makes its own. The noise runs add about 11 s to the model bench at each corner. With V_s = 73 mV, x is 1.8 at tt, so M3 and M4 carry about two thirds of the output noise power at 10 Hz and the M1/M2 pair about a quarter.
+
+In the same session a .noise run of the whole circuit at the trimmed code gives the transistors' density on isnk0 and isrc0, and row model_noise holds the model within 20 % of it at 10 Hz and 10 kHz at tt. The model holds below the loop's bandwidth. From 0.1 Hz to 10 kHz its rms on isnk0 at tt is 209.5 pA, against 209.0 pA from a trapezoidal sum over the transistors' spectrum (bench noise of `make curves`). From 0.1 Hz to 100 kHz it gives 476 pA against 391 pA, because the transistors' density falls above about 20 kHz while the model's stays white. `python3 -m dartrim.model PARAMETERS --output isnk0 --code 16` prints the model's density and its rms over a band (0.1 Hz to 10 kHz unless given).
+
+The noise figures below come from the model bench's runs of `make model` at each corner, on the extracted core.
+
+| Noise figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| V_s, the pair's I/gms (mV) | 73.3 | 74.3 | 72.0 |
+| isnk0 at 10 Hz, model / transistors (pA/sqrt(Hz)) | 14.75 / 14.72 | 15.10 / 15.11 | 14.37 / 14.34 |
+| isnk0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.455 / 1.433 | 1.460 / 1.441 | 1.448 / 1.425 |
+| isrc0 at 10 Hz, model / transistors (pA/sqrt(Hz)) | 14.39 / 14.37 | 14.74 / 14.76 | 14.01 / 14.00 |
+| isrc0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.391 / 1.370 | 1.397 / 1.379 | 1.383 / 1.362 |
+| worst noise_error_pct (%, at most 20 at tt) | 1.56 | 1.36 | 1.57 |
 
 ## Tools
 
