@@ -50,10 +50,13 @@ crossings: layout
 	done; wait
 	$(PYTHON) records/crossings.py doc build/records/crossings
 
-operating:
-	$(PYTHON) records/operating.py probes
+# the probes name the extracted devices, so the drawn blocks are extracted before the run
+operating: layout
+	rm -rf build/records/operating_extracted
 	mkdir -p build/records
-	signoff sim -j $(JOBS) records/operating.toml operating --corner slow_cold,fast_hot --schematic \
+	signoff extract records/operating.toml --out build/records/operating_extract --to build/records/operating_extracted
+	$(PYTHON) records/operating.py probes build/records/operating_extracted
+	signoff sim -j $(JOBS) records/operating.toml operating --corner slow_cold,fast_hot \
 		--out build/records/operating > build/records/operating.txt 2>&1 || true
 	$(PYTHON) records/operating.py doc build/records/operating
 
