@@ -22,7 +22,8 @@ def key(device):
 
 
 def extracted_in(folder):
-    return extracted_blocks(path for path in sorted(folder.glob("*.spice")) if not path.name.endswith(".schematic.spice"))
+    paths = sorted(folder.glob("*.spice"))
+    return extracted_blocks(path for path in paths if not path.name.endswith(".schematic.spice"))
 
 
 def write_probes(folder):
@@ -190,8 +191,9 @@ def extraction_paragraph(found, extracted):
     schematic = [block for block in blocks if block not in extracted]
     if not drawn:
         return ["Every block was simulated from its schematic.", ""]
-    text = f"{words(drawn)} {'was' if len(drawn) == 1 else 'were'} simulated from the netlists that Magic extracted "
-    text += f"from their layouts, and {words(schematic)} from their schematics. " if schematic else "from their layouts. "
+    subject = f"Block {drawn[0]} was" if len(drawn) == 1 else f"Blocks {words(drawn)} were"
+    text = f"{subject} simulated from the netlists that Magic extracted from the layouts"
+    text += f", and {words(schematic)} from the schematics. " if schematic else ". "
     text += (
         "A device of an extracted block keeps its schematic name, and its values are read from the "
         "extracted devices that match it in model, length, width and labelled nets (column Extracted). "
