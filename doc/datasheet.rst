@@ -16,36 +16,43 @@ Pins
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 12 28 42
+   :widths: 16 11 22 35 16
 
    * - Pin
      - Direction
      - Range
      - Function
+     - Edge and layer
    * - vdd
      - supply
      - 2.7 to 3.6 V
      - supply
+     - left, Metal5
    * - vss
      - ground
      - 0 V
      - ground, substrate and npn emitters
+     - bottom and right, Metal5
    * - en
      - input
      - CMOS, vdd domain
      - high runs the IP, low turns every branch, the start-up and every output off
+     - left, Metal3
    * - trim0 to trim4
      - input
      - CMOS, vdd domain, static
      - trim code, trim4 the MSB, a higher code gives more current
+     - bottom, Metal4
    * - isnk0, isnk1
      - output
      - 0.9 V to VDD - 0.5 V
      - 1.00 uA PTAT into the pin
+     - top, Metal4
    * - isrc0, isrc1
      - output
      - 0.5 V to VDD - 0.9 V
      - 1.00 uA PTAT out of the pin
+     - top, Metal4
 
 The top level is ``.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1`` in cells/dartrim.spice.
 
@@ -236,7 +243,15 @@ The trim yield is a 1000-sample sweep on the model at each corner, trimmed by th
 Layout
 ======
 
-The core (dartrim_core) is 140 by 77 um (10,767 um2). It is drawn by a KLayout script (layout/dartrim_core.py) from the kit's own devices. In the CI run on commit eb39b68, ``signoff run signoff/dartrim_core.toml`` found it clean with the kit's DRC decks, latch-up rules included, and matched it in LVS. The npn array lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. The other four blocks (dartrim_bias, dartrim_start, dartrim_out and dartrim_ctl) have no layout and are simulated from their schematics.
+dartrim is a hard macro of 143 by 165.5 um (23,666 um2), drawn from the kit's own devices by one KLayout script a block and assembled by a further script (``make layout``). The core (dartrim_core, 140 by 77 um) lies at the bottom. dartrim_ctl, dartrim_bias, dartrim_start and dartrim_out lie in one row above it, with the straps of the internal nets in a Metal3 channel between them. vdd is a Metal5 rail across the macro's left edge at y = 74 to 76 um, and vss a Metal5 rail along the bottom edge with a spine up the right edge. Each pin is labelled on metal in the top cell at the macro's edge, as listed in Pins. The macro uses Metal1 to Metal5, and a LEF abstract (lef/dartrim.lef, written by Magic from the GDS) gives its size, pins and obstructions for placement and routing.
+
+The npn array of the core lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. In dartrim_out the source copies of M4 and the sink reference are interdigitated with dummies in one n-well, and the sink reference and both sinks are interdigitated with dummies below them.
+
+RUNNOTE
+
+.. figure:: dartrim.png
+
+   Layout of the macro dartrim. Made by ``make layout``, which also writes build/gds/dartrim.gds.
 
 .. figure:: dartrim_core.png
 

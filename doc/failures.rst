@@ -352,3 +352,78 @@ Metal4 notch between stubs of one net
    under the minimum.
 :Fix: Stubs of one net closer than 1.2 um share one via to the track and
    one Metal4 bar across them.
+
+Start-up faults that no longer reached the simulated block
+==========================================================
+
+:Seen: With dartrim_start drawn, the planted faults startup_sense_on_vbp
+   and startup_seed_on_en were no longer caught. Every startup run of the
+   faulty copies stopped on a .nodeset syntax error.
+:Cause: Both patches changed only the schematic, while the benches now
+   simulate the block's extraction, which the patches left as it was. The
+   faulty copies run no LVS, so the extracted inner nets kept Magic's own
+   names, and the nodeset lines that name sense, ss, seed and kick then
+   failed.
+:Fix: Each patch changes the schematic and the block's layout script alike,
+   and its entry redraws the layout. The layout script labels the inner
+   nets sense, ss, seed and kick on metal, so the extraction keeps their
+   names with or without LVS.
+
+Operating-point probe of a missing device
+=========================================
+
+:Seen: While the operating-point record was moved to the extracted
+   blocks, a probe of a device name that the extraction did not hold
+   printed the values of the device probed before it, with no error.
+:Cause: ngspice leaves a vector unchanged when the device of an @ probe
+   does not exist, so the record read the old value.
+:Fix: Every value is cleared before its device is probed, and a device
+   whose line is short counts as missing, which fails the record.
+
+Noise tests that passed on any density
+======================================
+
+:Seen: A planted factor of 2 in the mirror's share of the model's output
+   noise went through the model's tests.
+:Cause: The tests compared densities near 1e-25 A2/Hz with an absolute
+   tolerance of 1e-12 (pytest's default), so every comparison passed. A
+   known answer at a loop transfer of 1 also cannot tell (1 + x)^2 from
+   (2x)^2.
+:Fix: Every noise comparison is relative only, and a case at a transfer
+   of 2 was added.
+
+Shot noise of the npn stacks against temperature
+================================================
+
+:Seen: The model's npn shot-noise term grew with the square of the
+   absolute temperature.
+:Cause: The diode's noise voltage goes with (nf(T) VT)^2 / I, and the
+   term had left out nf's own coefficient.
+:Fix: The term follows (nf(T) VT)^2. Nothing changes at 27 C, where the
+   row model_noise is held.
+
+Gmin stepping in every noise run of the pair fixture
+====================================================
+
+:Seen: With the M1/M2 pair in the fixture, every operating point of the
+   model bench's .noise runs took 3 to 5 s of gmin stepping.
+:Cause: Each .noise run makes its own operating point, and the pair
+   fixture converges only by gmin stepping.
+:Fix: The noise of the mirror and of the output mirrors comes from a
+   fixture without the pair, which adds about 11 s a corner to the model
+   bench.
+
+Fault builds that broke each other
+==================================
+
+:Seen: Under signoff's fault check, the builds of two planted faults
+   stopped in the kit's PCell library with a missing file
+   (/tmp/NoFillerStack_code_pre.py, or a module of the library itself),
+   so both faults counted as failed builds and not as catches.
+:Cause: The kit's PCell library writes each preprocessed module under a
+   fixed name in the temporary folder, loads it and deletes it. The fault
+   copies draw their layouts side by side, and one draw deleted the files
+   that another was loading.
+:Fix: The shared drawing module gives every draw a temporary folder of its
+   own before it loads the library, and removes it at exit. Four
+   ``make layout`` runs side by side now draw the same GDS.

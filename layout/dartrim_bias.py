@@ -7,6 +7,7 @@ from draw import Drawing  # noqa: E402
 drawing = Drawing("dartrim_bias")
 rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
 via, gate_contact, contact_column = drawing.via, drawing.gate_contact, drawing.contact_column
+mos, tab = drawing.mos, drawing.tab
 
 # floorplan: devices lie with their gates along x, source on the left end
 X = 3.4
@@ -15,20 +16,6 @@ PAD = {"vdd": 0.8, "vss": 4.0, "enb": 8.44, "en": 11.6, "vbp": 14.8, "vbnc": 24.
 RIGHT = PAD["vbpc"] + 0.6
 WELL_Y, TOP = 17.0, 33.3
 WELL_RIGHT = 26.2
-
-
-def mos(kind, width, length, x, y):
-    # active from (x, y) to (x + length + 0.68, y + width); contact strips 0.07 to 0.23 in from each end
-    place(device(kind, w=f"{width}u", l=f"{length}u", ng=1), x, y)
-    return x + 0.15, x + length + 0.53
-
-
-def tab(x, y, low=False):
-    # poly tab off the gate edge at y, with one contact 0.55 um beyond it
-    sign = -1 if low else 1
-    rect("poly", x - 0.25, y - sign * 0.1, x + 0.25, y + sign * 0.8)
-    gate_contact(x, y + sign * 0.55, rows=1)
-    return y + sign * 0.55
 
 
 def column(net, top):

@@ -7,6 +7,7 @@ from draw import NPN_PITCH, Drawing  # noqa: E402
 drawing = Drawing("dartrim_start")
 rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
 via, gate_contact, contact_column = drawing.via, drawing.gate_contact, drawing.contact_column
+mos, tab = drawing.mos, drawing.tab
 
 # floorplan: devices lie with their gates along x; the npn cells in two rows of three
 ARRAY_X, ARRAY_Y = 0.7, 1.5
@@ -16,20 +17,6 @@ KICK_Y = 28.2
 WELL_Y, TOP, RIGHT = 29.4, 35.7, 32.4
 PAD_Y = 0.6
 PAD = {"vdd": 0.8, "vbp": 5.5, "vbn": 9.0, "vss": 13.0, "enb": 27.44, "en": 30.64}
-
-
-def mos(kind, width, length, x, y):
-    # active from (x, y) to (x + length + 0.68, y + width); contact strips 0.07 to 0.23 in from each end
-    place(device(kind, w=f"{width}u", l=f"{length}u", ng=1), x, y)
-    return x + 0.15, x + length + 0.53
-
-
-def tab(x, y, low=False):
-    # poly tab off the gate edge at y, with one contact 0.55 um beyond it
-    sign = -1 if low else 1
-    rect("poly", x - 0.25, y - sign * 0.1, x + 0.25, y + sign * 0.8)
-    gate_contact(x, y + sign * 0.55, rows=1)
-    return y + sign * 0.55
 
 
 def stub(x1, x2, y, half=0.15):

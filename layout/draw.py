@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -8,6 +11,11 @@ sys.path += [
     KIT + "/libs.tech/klayout/python",
     KIT + "/libs.tech/klayout/python/pycell4klayout-api/source/python",
 ]
+
+# the kit's pcell library writes and deletes its preprocessed modules under fixed names in the
+# temporary folder, so draws that run side by side (the fault copies) each take a folder of their own
+tempfile.tempdir = tempfile.mkdtemp(prefix="dartrim-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {
@@ -72,6 +80,19 @@ class Drawing:
     def gate_contact(self, x, y, columns=1, rows=4):
         cell = self.device("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=columns, vn_rows=rows)
         self.place(cell, x, y)
+
+    def mos(self, kind, width, length, x, y):
+        # one gate lying along x: active from (x, y) to (x + length + 0.68, y + width), with contact
+        # strips 0.07 to 0.23 in from each end; returns the centres of the two strips
+        self.place(self.device(kind, w=f"{width}u", l=f"{length}u", ng=1), x, y)
+        return x + 0.15, x + length + 0.53
+
+    def tab(self, x, y, low=False):
+        # poly tab off a gate edge at y, with one contact 0.55 um beyond it; returns the contact's y
+        sign = -1 if low else 1
+        self.rect("poly", x - 0.25, y - sign * 0.1, x + 0.25, y + sign * 0.8)
+        self.gate_contact(x, y + sign * 0.55, rows=1)
+        return y + sign * 0.55
 
     def finger(self, kind, width, length, x, y):
         # one gate turned upright: active from (x, y) to (x + width, y + length + 0.68)

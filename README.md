@@ -37,19 +37,40 @@ dartrim_start senses the loop on the NMOS side. A 10/20 um NMOS with its gate on
 
 ## Layout
 
-The core is drawn by `layout/dartrim_core.py`, a KLayout script run by `make layout`, from the kit's own devices (the SG13_dev PCells and the npn13G2 cell of sg13g2_pr.gds). It writes build/gds/dartrim_core.gds, which is never committed, and the picture below.
+Every block is drawn by a short KLayout script of its own under layout/, named after the block, from the kit's own devices (the SG13_dev PCells and the npn13G2 cell of sg13g2_pr.gds), and layout/dartrim.py assembles the macro from their GDS. `make layout` runs them all and writes build/gds, which is never committed, and the two pictures below (the macro on the left, the core on the right). The drawing primitives that the scripts share (a rectangle, a via stack, a label, a placement) are in layout/draw.py.
 
-![dartrim_core](doc/dartrim_core.png)
+<img src="doc/dartrim.png" width="320"> <img src="doc/dartrim_core.png" width="480">
 
-| Part | Floorplan and matching |
+| Block | Size (um) | Floorplan and matching |
+|---|---|---|
+| dartrim_core | 140 by 77 | npn array at the lower left, 36 cells in a 3x3 common centroid of 2x2 groups with Q1's group at the centre; 81 rppd units in rows of 17, 17, 16, 16 and 15 with a shorted dummy at each end of every row; five 56/0.6 um trim switches beside the string's taps; M1/M2 and M3/M4 with their cascodes interdigitated ABBA with dummy fingers, tie rows above and below |
+| dartrim_out | 52.7 by 73.5 | the two source copies of M4 and the sink reference interdigitated with dummies in one n-well (dummy, 0, 1, r, r, 1, 0, dummy), cascodes beside them; the sink reference and both sinks in the same order, each with its cascode above it |
+| dartrim_bias | 31.5 by 33.3 | the three bias branches side by side, the npn under vbnc's diode from the kit's cell, one substrate tie row |
+| dartrim_start | 32.4 by 35.7 | the sense device over its six npn cells, the pull-up, kick and seed devices in one n-well, the seed capacitor as a drawn 4/4 um NMOS |
+| dartrim_ctl | 10.7 by 8.0 | two inverters in one row with their ties |
+
+Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal3 pad on its edge. The macro places the core at the origin and the other four blocks in one row above it. The internal nets (vbp, vbpc, vbnc, vbnc2, vbn, en_buf and enb) run as straight Metal3 tracks in the channel between them, joined by Metal4 straps to the block pads and to the core's buses. vdd is a Metal5 rail over the core's supply band, and vss a Metal5 rail under the core and another along the row's pads, joined by a spine on the right edge. Every block taps these rails. The macro is 143 by 165.5 um (23,666 um2, under the plan's 0.03 mm2), of which the core takes 46 %.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| vdd | left | Metal5 | rail from y = 74 to 76 |
+| vss | bottom and right | Metal5 | rail from y = 0 to 2, and spine from x = 141 to 143 |
+| en | left | Metal3 | y = 96.0 |
+| trim0 to trim4 | bottom | Metal4 | x = 126.71, 120.21, 113.71, 107.21 and 100.71 |
+| isnk1, isnk0 | top | Metal4 | x = 108.9 and 123.9 |
+| isrc1, isrc0 | top | Metal4 | x = 128.0 and 135.0 |
+
+Each block has a configuration of kind analog of its own (signoff/dartrim_core.toml, dartrim_out.toml, dartrim_bias.toml, dartrim_start.toml and dartrim_ctl.toml), which checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic and holds one row on the extracted block with the other blocks as schematics beside it. signoff/dartrim_macro.toml checks the whole macro in DRC, matches the flattened macro in LVS against cells/dartrim.spice with its blocks, holds the LEF to the layout, and simulates the extracted macro (row macro_current). Every bench of signoff/dartrim.toml simulates the five extracted blocks in place of their schematics. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
+
+## Views
+
+| View | Where |
 |---|---|
-| npn array (lower left) | 36 cells in a 6 by 6 grid, a 3x3 common centroid of 2x2 groups with Q1's group at the centre, every cell in one orientation, substrate rings tied to vss |
-| trim string (centre) | 81 rppd units in rows of 17, 17, 16, 16 and 15, one orientation, a shorted dummy at each end of every row, each segment's units adjacent |
-| trim switches (right) | five 56/0.6 um switches beside the string's taps, with their own substrate tie row |
-| M1/M2 and cascodes (upper left) | fingers interdigitated ABBA with a dummy finger at each end, sources toward the npn array, tie rows above and below |
-| M3/M4 and cascodes (upper right) | fingers interdigitated ABBA with dummies, in one n-well with tie rows above and below |
-
-The ports and the inner nets q1, q2, re, t16, t8, t4, t2 and t1 are labelled on metal in the top cell. The core is 140 by 77 um (10,767 um2). `signoff run signoff/dartrim_core.toml` checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic, and holds row core_current on the extracted netlist, with dartrim_bias, dartrim_start and dartrim_ctl as schematics beside it. Every bench of signoff/dartrim.toml then simulates the extracted core in place of its schematic. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
+| SPICE netlist | cells/dartrim.spice (top level) with one file a block under cells/ |
+| GDS | build/gds/dartrim.gds, drawn by `make layout` |
+| LEF abstract | lef/dartrim.lef, written by Magic from the GDS by `make lef` (layout/lef.tcl) and committed; the macro's configuration holds it equal to the one just built |
+| xschem symbol | cells/dartrim.sym, written by `make symbol` (cells/symbol.py) from the top level's ports, in their order |
+| Extracted netlist | `signoff extract signoff/dartrim_macro.toml` for the macro, or the same on a block's configuration |
 
 ## Results
 
@@ -141,9 +162,10 @@ The noise figures below come from the model bench's runs of `make model` at each
 
 The project needs these on the machine:
 
-- `signoff`, the sign-off command. It runs the benches over the corners and mismatch samples, checks the drawn core in DRC and LVS, extracts it, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- `signoff`, the sign-off command. It runs the benches over the corners and mismatch samples, checks each drawn block and the macro in DRC and LVS, extracts them, holds the LEF to the layout, and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (the kit's OSDI models are loaded by signoff).
 - KLayout's Python module with the kit's PCells, in the Python of `PYTHON_EXE` (default /opt/eda/bin/python3), for `make layout`.
+- Magic with the kit's rc file, for `make lef`.
 - Python 3.11. pytest, numpy and matplotlib come from pip.
 
 ## Use
@@ -151,8 +173,10 @@ The project needs these on the machine:
 Set-up and the everyday commands:
 
 ```
-make layout     # draws the core into build/gds and renders doc/dartrim_core.png
-make main       # the whole IP at the typical corner, trim search and the four outputs
+make main       # draws every block and the macro, writes the lef, then runs the whole IP at the typical corner
+make layout     # draws every block and the macro into build/gds and renders doc/dartrim.png and doc/dartrim_core.png
+make lef        # the macro's lef abstract into build/lef, from the drawn gds, by magic
+make symbol     # the xschem symbol cells/dartrim.sym from the top level's ports
 make test       # installs pytest, numpy and matplotlib and runs the tests
 make crossings  # the eight crossings, written to doc/crossings.rst (not in CI)
 make operating  # every device's operating point, written to doc/operating_point.rst (not in CI)
@@ -163,7 +187,7 @@ make yield      # the 1000-sample trim-yield sweep on the model, written to doc/
 make characteristics  # the datasheet's table from the last signoff run's values
 ```
 
-`make signoff` draws the core and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
+`make signoff` draws every block and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
 
 ## Production trim
 
@@ -183,11 +207,12 @@ A garbled or incomplete record ends the program with exit code 2. The trim bench
 
 | Folder | Contents |
 |---|---|
-| cells | one hand-written SPICE subcircuit a block, and the top level |
+| cells | one hand-written SPICE subcircuit a block, the top level, and the macro's xschem symbol with its generator |
 | benches | plain ngspice decks for the rows of the specification and the curves, their shared fixture and control steps, the block fixtures of the model, and the scripts of the trim and model benches |
 | dartrim | the production trim, the model and its mismatch spread |
-| layout | the script that draws the core, and the one that renders its picture |
+| layout | one script a block that draws it, the macro's assembly script, the shared drawing primitives, the Magic script that writes the lef, and the one that renders the pictures |
+| lef | the macro's lef abstract, generated by `make lef` and committed |
 | records | the configurations and scripts of the records kept outside CI: crossings, operating point, curves, yield and the datasheet's table |
-| signoff | the sign-off configurations of the whole circuit and of the drawn core, the locked limits and the pending list |
+| signoff | the sign-off configurations of the whole circuit, of each drawn block and of the macro, the locked limits and the pending list |
 | tests | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc | the datasheet and its curves, the design review table, the notes on design failures, the crossings, operating-point and yield records, and the picture of the core |
+| doc | the datasheet and its curves, the design review table, the notes on design failures, the crossings, operating-point and yield records, and the pictures of the macro and the core |
