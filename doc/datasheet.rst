@@ -145,7 +145,7 @@ Electrical characteristics
 Model
 =====
 
-The Python model (dartrim.model) gives each output current as I_k = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27 C)) and R(code, T) = r_u(T) (81 - code) plus the closed switches. Its parameters are fitted at each corner from simulations of the blocks on their own, each driven by bench currents, with the extracted core. The model bench (``make model``) fits them and compares the model's current at the code chosen by the production trim with the trimmed transistors' current, which is row model_agreement.
+The Python model (dartrim.model) gives each output current as I_k = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27 C)) and R(code, T) = r_u(T) (81 - code) plus the closed switches. Its parameters are fitted at each corner from simulations of the blocks on their own, each driven by bench currents, with every block extracted. The model bench fits them and compares the model's current at the code chosen by the production trim with the trimmed transistors' current, which is row model_agreement. The figures below come from the model bench's runs in the CI run of commit d7188c3.
 
 The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
 
@@ -170,16 +170,16 @@ The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
      - 0.018
      - 0.031
    * - Model's noise against .noise, worst of four points (%, at most 20 at tt)
-     - 1.56
-     - 1.36
-     - 1.57
+     - 1.52
+     - 1.32
+     - 1.54
 
 Output noise
 ------------
 
-The model computes the output noise density from the noise of each device group, fitted at each corner from .noise runs of the same blocks that give the current's parameters. Each group is carried as K/f^a + W and reaches the output through the loop. The string, each diode stack and the M1/M2 pair act in series with the VBE difference, so they reach the loop current as 1/R. A relative error of M3 against M4 moves the loop current by x times itself, with x = (nf VT + V_s) / (nf VT ln 8 + V_os) and V_s the pair's I/gms, and M4 enters once more directly because the outputs copy its gate. Each output's own mirror adds its noise directly. With V_s = 73 mV at tt, x is 1.8, so M3 and M4 carry about two thirds of the noise power at 10 Hz. The model holds below the loop's bandwidth, up to about 10 kHz. Above that the transistors' density falls (0.79 pA/sqrt(Hz) at 100 kHz on isnk0), while the model's stays white.
+The model computes the output noise density from the noise of each device group, fitted at each corner from .noise runs of the same blocks that give the current's parameters. Each group is carried as K/f^a + W and reaches the output through the loop. The string, each diode stack and the M1/M2 pair act in series with the VBE difference, so they reach the loop current as 1/R. A relative error of M3 against M4 moves the loop current by x times itself, with x = (nf VT + V_s) / (nf VT ln 8 + V_os) and V_s the pair's I/gms, and M4 enters once more directly because the outputs copy its gate. Each output's own mirror adds its noise directly. With V_s = 73 mV at tt, x is 1.8, so M3 and M4 carry about two thirds of the noise power at 10 Hz. The model holds below the loop's bandwidth, up to about 10 kHz. Above that the transistors' density falls (0.80 pA/sqrt(Hz) at 100 kHz on isnk0), while the model's stays white.
 
-The transistors' figures come from a .noise run at tt, 27 C and code 16, with the extracted core (bench noise of ``make curves``). The model's come from the parameters that the model bench fitted at tt in ``make model``, at the same code. isnk0 stands for both sinks and isrc0 for both sources. Row model_noise holds the model within 20 % of the whole circuit's .noise at 10 Hz and 10 kHz at tt.
+The transistors' figures come from a .noise run at tt, 27 C and code 16, with the extracted blocks (bench noise of ``make curves``). The model's come from the parameters that the model bench fitted at tt in the same ``make curves``, at the same code. isnk0 stands for both sinks and isrc0 for both sources. Row model_noise holds the model within 20 % of the whole circuit's .noise at 10 Hz and 10 kHz at tt.
 
 .. list-table::
    :header-rows: 1
@@ -192,15 +192,15 @@ The transistors' figures come from a .noise run at tt, 27 C and code 16, with th
    * - isnk0, transistors
      - 14.72
      - 1.433
-     - 390.9
+     - 391.9
    * - isnk0, model
      - 14.75
      - 1.455
      - not modelled
    * - isrc0, transistors
      - 14.37
-     - 1.370
-     - 370.9
+     - 1.371
+     - 372.2
    * - isrc0, model
      - 14.39
      - 1.391
@@ -213,23 +213,23 @@ Typical curves
 
 .. figure:: curve_temperature.png
 
-   Mean of the four outputs against temperature from -40 to 125 C at tt, slow_cold and fast_hot, each at the code of its trim search, with the model's prediction at tt at the same code. Transistors with the extracted core, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
+   Mean of the four outputs against temperature from -40 to 125 C at tt, slow_cold and fast_hot, each at the code of its trim search, with the model's prediction at tt at the same code. Transistors with the extracted blocks, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
 
 .. figure:: curve_supply.png
 
-   Each output against VDD from 2.7 to 3.6 V at tt, 27 C and code 16, each output on its next stage. The mean moves by 0.031 %/V. Transistors with the extracted core, made by ``make curves``.
+   Each output against VDD from 2.7 to 3.6 V at tt, 27 C and code 16, each output on its next stage. The mean moves by 0.031 %/V. Transistors with the extracted blocks, made by ``make curves``.
 
 .. figure:: curve_code.png
 
-   Mean of the four outputs against trim code at tt and 27 C, from 0.800 uA at code 0 to 1.292 uA at code 31, in steps of 1.20 to 1.95 %. Transistors with the extracted core, made by ``make curves``.
+   Mean of the four outputs against trim code at tt and 27 C, from 0.800 uA at code 0 to 1.292 uA at code 31, in steps of 1.20 to 1.95 %. Transistors with the extracted blocks, made by ``make curves``.
 
 .. figure:: curve_startup.png
 
-   Supply, enable and the four outputs after a 10 us supply ramp with en high (left) and after an enable edge (right), at tt, 27 C and code 16. The outputs settle within 10 % of their final value in 6.8 to 8.6 us. Transistors with the extracted core, made by ``make curves``.
+   Supply, enable and the four outputs after a 10 us supply ramp with en high (left) and after an enable edge (right), at tt, 27 C and code 16. The outputs settle within 10 % of their final value in 7.0 to 8.4 us. Transistors with the extracted blocks, made by ``make curves``.
 
 .. figure:: curve_noise.png
 
-   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz, and the model's density up to 10 kHz (dashed), within 1.6 % of the transistors'. Transistors with the extracted core, .noise, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
+   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz, and the model's density up to 10 kHz (dashed), within 1.6 % of the transistors'. Transistors with the extracted blocks, .noise, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
 
 Yield
 =====
@@ -247,7 +247,7 @@ dartrim is a hard macro of 143 by 165.5 um (23,666 um2), drawn from the kit's ow
 
 The npn array of the core lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. In dartrim_out the source copies of M4 and the sink reference are interdigitated with dummies in one n-well, and the sink reference and both sinks are interdigitated with dummies below them.
 
-RUNNOTE
+In the CI run of commit d7188c3, each block's own configuration and the macro's found them clean with the kit's DRC decks, latch-up rules included, and matched them in LVS, the macro flattened against the top level with its blocks. The same run held the LEF to the layout and re-simulated the extracted macro (each output 0.9948 to 1.0006 uA after a trim search at the three corners). The characteristics table, the model's figures and the curves in this datasheet come from benches that simulate the five extracted blocks.
 
 .. figure:: dartrim.png
 

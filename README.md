@@ -74,40 +74,51 @@ Each block has a configuration of kind analog of its own (signoff/dartrim_core.t
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/dartrim_core.toml` and one of `signoff run signoff/dartrim.toml`, made by `.ci/run` in a clean clone of commit eb39b68, with ngspice 45 and the kit's models. dartrim_core is simulated from its extracted layout and the other four blocks from their schematics (signoff marks such rows "met on the schematic", since four blocks have no layout). The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
+The figures below come from the `.ci/run` of commit d7188c3 in a clean clone with an empty HOME, with ngspice 45 and the kit's models. It ran `signoff run` on every configuration in signoff/. Every figure comes from the extracted blocks: signoff/dartrim.toml gives a layout to all five leaf blocks, so every bench simulates their extracted netlists (capacitance extracted by Magic) and no block as a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| core_current | 0.95 to 1.05 uA | 0.9948 uA | fast_hot (0.9948 to 1.0006 over the corners) |
 | main_typical | 0.95 to 1.05 uA | 0.9968 uA | tt, each output |
 | main_corners | 0.95 to 1.05 uA | 0.9948 uA | fast_hot (0.9948 to 1.0006 over the corners) |
 | iout_trimmed | 0.95 to 1.05 uA | 0.9948 uA | fast_hot |
-| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9838 uA | slow_cold, sample 17 (0.9838 to 1.0135 over 60 samples) |
-| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9838 uA | slow_cold, sample 17 |
+| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9891 uA | tt, sample 6 (0.9891 to 1.0092 over 60 samples) |
+| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9891 uA | tt, sample 6 |
 | centre_code | 2 to 29 | 21.97 | slow_cold (9.36 at fast_hot) |
-| centre_code_mismatch | 2 to 29 | 4.85 | fast_hot, sample 19 (4.85 to 25.60 over 60 samples) |
+| centre_code_mismatch | 2 to 29 | 4.59 | fast_hot, sample 19 (4.59 to 25.70 over 60 samples) |
 | line_regulation | under 2 %/V | 0.043 %/V | fast_hot |
-| compliance | under 2 % | 0.0098 % | slow_cold at 2.7 V |
+| compliance | under 2 % | 0.010 % | slow_cold at 2.7 V |
 | supply_current | under 12 uA | 6.51 uA | tt |
-| standby_current | under 100 nA | 1.99 nA | fast_hot at 125 C |
-| startup | under 50 us | 9.72 us | slow_cold at -40 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
-| startup_quiet (own row) | under 50 nA | 29.0 nA | fast_hot (21.7 at slow_cold, 24.6 at tt) |
-| startup_mismatch (own row) | under 50 us | 9.92 us | slow_cold at -40 C, sample 7 |
+| standby_current | under 100 nA | 1.32 nA | fast_hot at 125 C |
+| startup | under 50 us | 9.32 us | slow_cold at -40 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
+| startup_quiet (own row) | under 50 nA | 29.0 nA | fast_hot (21.7 at slow_cold) |
+| startup_mismatch (own row) | under 50 us | 9.53 us | slow_cold at -40 C, sample 4 |
 | loop_gain | under 0.8 | 0.660 | slow_cold |
 | tc_across_codes | under 1 % | 0.42 % | slow_cold |
 | ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7217 | fast_hot (1.7182 to 1.7217) |
 | model_agreement | under 1.5 % | 0.031 % | fast_hot (0.014 % at tt, 0.018 % at slow_cold) |
 | trim_weights (own row) | 0.98 to 1.02 | 0.99995 | slow_cold, each bit's fitted weight over its binary weight |
+| model_noise (own row) | under 20 % | 1.52 % | tt, isnk0 at 10 kHz |
 
-Start-up settles within 9.9 us at every corner and mismatch sample, well inside the 35 us budget for the extracted core. The core signs off (SIGNOFF PASS), and the whole circuit ends SIGNOFF OPEN, since the specification's own rule script, one listed miss of a planted fault and the headroom shortfall stand in signoff/pending, which CI prints. Of the planted faults, the seed device gated by en is caught by row startup, and the swap of trim bits 3 and 4 by rows iout_trimmed and trim_weights. The sense device gated by vbp makes the trim search of its faulty copy fail an operating point on the extracted core, which signoff counts as a crash, so it stands in signoff/pending as a miss.
+Each drawn block and the macro are judged in their own configurations, with zero DRC errors and an LVS match, and one row each on the extracted block:
 
-`make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
+| Configuration | Row | Limit | Worst | Area (um2) |
+|---|---|---|---|---|
+| dartrim_core | core_current, loop current at the trim search's code | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 10,767 |
+| dartrim_out | out_current, each output | 0.95 to 1.05 uA | 0.9949 uA (fast_hot) | 3,873 |
+| dartrim_bias | bias_headroom, least VDS - Vdsat of the devices that its outputs bias | at least 0.1 V | 0.129 V (fast_hot) | 1,050 |
+| dartrim_start | start_settle, start-up | under 50 us | 8.91 us (slow_cold, -40 C) | 1,157 |
+| dartrim_ctl | ctl_threshold, enable threshold over VDD | 0.3 to 0.7 | 0.456 (slow_cold) | 86 |
+| dartrim_macro | macro_current, each output of the extracted macro | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 23,666 |
 
-On 8 cores that CI run took 10 min 24 s in all, tests, layout and both sign-off runs included. Most of it goes to the 20-sample mismatch runs of the startup and trim benches on the extracted core.
+Every configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still holds the specification's own rule script (a script of the project's own for LU.b and the wide-metal spacing rules, which signoff's drc runs through the kit's deck), the headroom shortfall of the sink mirror, and the zero-TC sink, which is not built. Every planted fault is caught. The start-up sense device gated by vbp and the seed device gated by en (each in the schematic and the start-up block's layout script alike) fail row startup at every corner, the swap of trim bits 3 and 4 fails rows iout_trimmed and trim_weights, the trim switches' tie row moved 25 um away fails the core's DRC (LU.b), and the missing vbnc2 strap of the macro fails the macro's LVS.
+
+`make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device of the extracted blocks at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
+
+On 8 cores that CI run took 11 min 35 s in all, layout, LEF, tests and the seven sign-off runs included. Most of it goes to the 20-sample mismatch runs of the startup and trim benches on the extracted blocks.
 
 ## Model
 
-The model in dartrim/model.py gives each output as I_k(T, VDD, code) = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27)) and R(code, T) = r_u(T) (81 - sum of the set bits' weights) plus the closed switches. The model bench (`python3 -m benches.model`, run by signoff at each corner) fits its parameters in one ngspice session from blocks of the extracted core driven by bench currents of their own, never by the running loop:
+The model in dartrim/model.py gives each output as I_k(T, VDD, code) = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27)) and R(code, T) = r_u(T) (81 - sum of the set bits' weights) plus the closed switches. The model bench (`python3 -m benches.model`, run by signoff at each corner) fits its parameters in one ngspice session from blocks of the extracted circuit driven by bench currents of their own, never by the running loop:
 
 | Block | Drive | Parameters |
 |---|---|---|
@@ -115,7 +126,7 @@ The model in dartrim/model.py gives each output as I_k(T, VDD, code) = g_k (nf(T
 | M1/M2 pair | sources held, 1 uA into M1's diode, M3's copy held at vbn | V_os, with the density term of the mirror ratio |
 | M4 and the output block | 1 uA through M4, supply swept from 2.7 to 3.6 V | g_k of each output, s |
 
-In the same session the whole circuit is trimmed as in production, and error_pct compares the model with the transistors at the code that the production trim chose. The figures below come from the model bench's runs of `make model`, on the extracted core.
+In the same session the whole circuit is trimmed as in production, and error_pct compares the model with the transistors at the code that the production trim chose. The figures below come from the model bench's runs in the same CI run, on the extracted blocks.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -145,18 +156,18 @@ with I the loop current, I_k the output's current and x = (nf VT + V_s) / (nf VT
 
 The mirror fixture for .noise leaves the pair out. With the pair, every operating point takes 3 to 5 s of gmin stepping, and each .noise run makes its own. The noise runs add about 11 s to the model bench at each corner. With V_s = 73 mV, x is 1.8 at tt, so M3 and M4 carry about two thirds of the output noise power at 10 Hz and the M1/M2 pair about a quarter.
 
-In the same session a .noise run of the whole circuit at the trimmed code gives the transistors' density on isnk0 and isrc0, and row model_noise holds the model within 20 % of it at 10 Hz and 10 kHz at tt. The model holds below the loop's bandwidth. From 0.1 Hz to 10 kHz its rms on isnk0 at tt is 209.5 pA, against 209.0 pA from a trapezoidal sum over the transistors' spectrum (bench noise of `make curves`). From 0.1 Hz to 100 kHz it gives 476 pA against 391 pA, because the transistors' density falls above about 20 kHz while the model's stays white. `python3 -m dartrim.model PARAMETERS --output isnk0 --code 16` prints the model's density and its rms over a band (0.1 Hz to 10 kHz unless given).
+In the same session a .noise run of the whole circuit at the trimmed code gives the transistors' density on isnk0 and isrc0, and row model_noise holds the model within 20 % of it at 10 Hz and 10 kHz at tt. The model holds below the loop's bandwidth. From 0.1 Hz to 10 kHz its rms on isnk0 at tt is 209.5 pA, against 209.0 pA from a trapezoidal sum over the transistors' spectrum (bench noise of `make curves`, extracted blocks). From 0.1 Hz to 100 kHz it gives 476 pA against 392 pA, because the transistors' density falls above about 20 kHz while the model's stays white. `python3 -m dartrim.model PARAMETERS --output isnk0 --code 16` prints the model's density and its rms over a band (0.1 Hz to 10 kHz unless given).
 
-The noise figures below come from the model bench's runs of `make model` at each corner, on the extracted core.
+The noise figures below come from the model bench's runs in the same CI run at each corner, on the extracted blocks.
 
 | Noise figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | V_s, the pair's I/gms (mV) | 73.3 | 74.3 | 72.0 |
 | isnk0 at 10 Hz, model / transistors (pA/sqrt(Hz)) | 14.75 / 14.72 | 15.10 / 15.11 | 14.37 / 14.34 |
-| isnk0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.455 / 1.433 | 1.460 / 1.441 | 1.448 / 1.425 |
+| isnk0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.455 / 1.433 | 1.460 / 1.441 | 1.448 / 1.426 |
 | isrc0 at 10 Hz, model / transistors (pA/sqrt(Hz)) | 14.39 / 14.37 | 14.74 / 14.76 | 14.01 / 14.00 |
-| isrc0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.391 / 1.370 | 1.397 / 1.379 | 1.383 / 1.362 |
-| worst noise_error_pct (%, at most 20 at tt) | 1.56 | 1.36 | 1.57 |
+| isrc0 at 10 kHz, model / transistors (pA/sqrt(Hz)) | 1.391 / 1.371 | 1.397 / 1.380 | 1.383 / 1.362 |
+| worst noise_error_pct (%, at most 20 at tt) | 1.52 | 1.32 | 1.54 |
 
 ## Tools
 
