@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing  # noqa: E402
 
 drawing = Drawing("dartrim_bias")
-rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
+rect, place, device = drawing.rect, drawing.place, drawing.device
 via, gate_contact, contact_column = drawing.via, drawing.gate_contact, drawing.contact_column
 mos, tab = drawing.mos, drawing.tab
 
@@ -30,8 +30,7 @@ def stub(x1, x2, y, half=0.15):
 
 # pads
 for net, x in PAD.items():
-    rect("metal3", x - 0.6, PAD_Y - 0.6, x + 0.6, PAD_Y + 0.6)
-    label(net, "metal3", x, PAD_Y)
+    drawing.pad(net, x, PAD_Y)
     via(x, PAD_Y, "metal1" if net == "vss" else "metal2", "metal3")
 
 # substrate tie row under the pads

@@ -11,7 +11,7 @@ GATE_Y = 3.22
 WIDTH, HEIGHT = 10.7, 8.02
 
 drawing = Drawing("dartrim_ctl")
-rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
+rect, place, device = drawing.rect, drawing.place, drawing.device
 via, gate_contact = drawing.via, drawing.gate_contact
 
 # inverters
@@ -40,8 +40,7 @@ rect("thickox", 0, 0, WIDTH, HEIGHT)
 # pads
 pads = {"vss": (0.7, 0.7), "enb": (3.7, 0.7), "en_buf": (6.7, 0.7), "vdd": (9.7, 0.7), "en": (0.7, 4.0)}
 for net, (x, y) in pads.items():
-    rect("metal3", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
-    label(net, "metal3", x, y)
+    drawing.pad(net, x, y)
 via(0.7, 0.69, "metal1", "metal3")
 via(0.7, 4.0, "metal1", "metal3")
 for net, x in (("enb", 3.7), ("en_buf", 6.7)):

@@ -13,7 +13,7 @@ WELL_TOP = 26.22
 WIDTH, HEIGHT = 52.7, 73.5
 
 drawing = Drawing("dartrim_out")
-rect, place, device, label = drawing.rect, drawing.place, drawing.device, drawing.label
+rect, place, device = drawing.rect, drawing.place, drawing.device
 via, gate_contact, finger = drawing.via, drawing.gate_contact, drawing.finger
 
 # one pattern for both mirrors: 0 and 1 for the outputs, r for the sink reference
@@ -154,11 +154,9 @@ rect("thickox", 0, 0, WIDTH, HEIGHT)
 bottom = {"vbnc2": 0.7, "vdd": 5.0, "en": 9.0, "vss": 13.0, "vbp": 21.0, "vbpc": 47.0, "enb": PD_X + 0.84}
 top = {"isnk1": 24.9, "isnk0": 39.9, "isrc1": 44.0, "isrc0": 51.0}
 for net, x in bottom.items():
-    rect("metal3", x - 0.6, 0.3, x + 0.6, 1.5)
-    label(net, "metal3", x, 0.9)
+    drawing.pad(net, x, 0.9)
 for net, x in top.items():
-    rect("metal3", x - 0.6, 72.0, x + 0.6, 73.2)
-    label(net, "metal3", x, 72.6)
+    drawing.pad(net, x, 72.6)
 
 # bottom pads up to their nets
 rect("metal3", 0.55, 0.9, 0.85, NY + 41.72)

@@ -37,8 +37,7 @@ def column(net, top):
 
 # pads
 for net, x in PAD.items():
-    rect("metal3", x - 0.6, PAD_Y - 0.6, x + 0.6, PAD_Y + 0.6)
-    label(net, "metal3", x, PAD_Y)
+    drawing.pad(net, x, PAD_Y)
 via(PAD["vss"], PAD_Y, "metal1", "metal3")
 
 # substrate tie row under the pads

@@ -67,6 +67,11 @@ class Drawing:
         text = db.DText(net, db.DTrans(db.DVector(x, y)))
         self.top.shapes(self.layout.layer(number, 25)).insert(text)
 
+    def pad(self, net, x, y):
+        # a port's 1.2 um metal3 pad, labelled at its centre, where the macro's assembly finds it
+        self.rect("metal3", x - 0.6, y - 0.6, x + 0.6, y + 0.6)
+        self.label(net, "metal3", x, y)
+
     def via(self, x, y, lower, upper):
         # a pad that no wire continues must still meet the minimum area of Metal2 to Metal5
         first, last = METALS.index(lower), METALS.index(upper)

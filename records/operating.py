@@ -2,6 +2,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from characteristics import words
 from netlist import ROOT, MappingError, devices, extracted_blocks
 from runs import abort_message, netlists, signoff_output, table, tool_versions
 
@@ -201,10 +202,6 @@ def extraction_paragraph(found, extracted):
         "is their sum and its other values are those of the part with the least VDS - Vdsat."
     )
     return [text, ""]
-
-
-def words(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 SHORTFALLS = [
