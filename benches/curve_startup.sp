@@ -5,7 +5,7 @@
 .include nodeset.spice
 .param code=16 follow=1 edge=2m
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz dartrim
 vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
 * enable follows the supply, or with follow=0 stays low until its edge at edge
 venable enable 0 dc {vdd} pwl(0 0 10u {vdd*follow} {edge} {vdd*follow} {edge+100n} {vdd})
@@ -35,6 +35,7 @@ let isnk1_ua = i(vmsnk1) * 1e6
 let isrc0_ua = i(vmsrc0) * 1e6
 let isrc1_ua = i(vmsrc1) * 1e6
 wrdata curve_startup_ramp.txt vdd_v en_v isnk0_ua isnk1_ua isrc0_ua isrc1_ua
+set settled = ( vmsnk0 vmsnk1 vmsrc0 vmsrc1 )
 .include reach.spice
 .include settle.spice
 

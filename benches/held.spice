@@ -8,3 +8,4 @@ ehsrc hsrc_rail 0 vbus 0 1
 vhsrc hsrc_rail hsrc 1.2
 vmsrc0 isrc0 hsrc 0
 vmsrc1 isrc1 hsrc 0
+vmsnkz hsnk isnkz 0

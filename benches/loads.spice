@@ -9,3 +9,6 @@ vmsrc0 isrc0 lsrc0 0
 vmsrc1 isrc1 lsrc1 0
 xlsrc0 lsrc0 lsrc0 0 0 sg13_hv_nmos w=10u l=40u ng=2
 xlsrc1 lsrc1 lsrc1 0 0 sg13_hv_nmos w=10u l=40u ng=2
+
+vmsnkz lsnkz isnkz 0
+xlsnkz lsnkz lsnkz vbus vbus sg13_hv_pmos w=8u l=20u ng=2

@@ -5,7 +5,7 @@
 .include nodeset.spice
 .param code=16
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz dartrim
 
 vsupply vsupply 0 dc {vdd} ac 1
 venable enable 0 {vdd}

@@ -1,7 +1,7 @@
 * settling time of each output from tref, to its final value
 * a final value more than 10 % from ref_* is not the live loop's, so the output never settled
-* within the run and the whole run after tref counts
-foreach out vmsnk0 vmsnk1 vmsrc0 vmsrc1
+* within the run and the whole run after tref counts; the deck lists the outputs in settled
+foreach out $settled
   let current = i($out)
   let final = current[length(current) - 1]
   let low = 0.9 * final

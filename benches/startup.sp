@@ -5,7 +5,7 @@
 .include nodeset.spice
 .param code=16 ramp=10u follow=1 edge=2m
 
-xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 dartrim
+xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz dartrim
 vsupply vsupply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 * enable follows the supply, or with follow=0 stays low until its edge at edge
 venable enable 0 dc {vdd} pwl(0 0 {ramp} {vdd*follow} {edge} {vdd*follow} {edge+100n} {vdd})
@@ -45,6 +45,20 @@ let ref_vmsnk1 = $live
 let ref_vmsrc0 = $live
 let ref_vmsrc1 = $live
 
+let ref_vmsnkz = 1e-6
+
+* every case with the zero-TC sink on, isnkz among the outputs (held to 1.00 uA at every temperature
+* at its typical code 7), then with it off
+foreach mode 1 0
+alterparam zmode = $mode
+if $mode = 1
+  set settled = ( vmsnk0 vmsnk1 vmsrc0 vmsrc1 vmsnkz )
+else
+  set settled = ( vmsnk0 vmsnk1 vmsrc0 vmsrc1 )
+end
+alterparam follow = 1
+alterparam edge = 2e-3
+
 * supply ramp of 10 us, enable tied to the supply
 alterparam ramp = 10e-6
 reset
@@ -69,5 +83,6 @@ let top = vecmax(v(vsupply))
 let half = top / 2
 meas tran tref when v(enable)=half rise=1
 .include settle.spice
+end
 .endc
 .end

@@ -9,6 +9,7 @@ xcore vdd 0 en_buf enb trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc vbn dartr
 xbias vdd 0 en_buf enb vbp vbnc vbpc vbnc2 dartrim_bias
 xstart vdd_start 0 en_buf enb vbp vbn dartrim_start
 xout vdd 0 en_buf enb vbp vbpc vbnc2 isnk0 isnk1 isrc0 isrc1 dartrim_out
+xztc vdd 0 en_buf zen tz0 tz1 tz2 tz3 vbn vbnc vbp vbpc vbnc2 isnkz dartrim_ztc
 vstart vdd vdd_start 0
 .nodeset v(vbn)=1.3 v(vbp)={vdd-1.1} v(vbpc)={vdd-1.5} v(vbnc)=1.8 v(vbnc2)=1.0
 + v(xstart.sense)=0.55 v(xstart.ss)=0.5 v(xstart.seed)={vdd} v(xstart.kick)={vdd-1.1}
