@@ -24,7 +24,7 @@ xmpu gz zon vdd vdd sg13_hv_pmos w=1u l=0.5u $ holds the ctat mirror off
 * slope of -1870 ppm/K against the ptat slope of +3370 ppm/K
 xmpp pp vbp vdd vdd sg13_hv_pmos w=2.85u l=20u $ m4's length, 0.356 of its width
 xmppc ppc vbpc pp vdd sg13_hv_pmos w=6u l=2u $ m4c's length, near its density
-xmps ppc zon sumz vss sg13_hv_nmos w=1u l=0.5u $ series switch in the cascoded drain, where its drop costs nothing
+xmps ppc zon sumz vss sg13_hv_nmos w=1u l=0.6u $ series switch in the cascoded drain, where its drop costs nothing
 
 * sum into one wide-swing cascoded sink, sized as the ptat sinks
 xmnrc sumz vbnc2 nr vss sg13_hv_nmos w=10u l=2u ng=2 $ same as the ptat sinks' mnrc
@@ -112,9 +112,9 @@ xrd2 vss vss vss rppd w=0.5u l=36u
 xrd3 vss vss vss rppd w=0.5u l=36u
 
 * trim switches, a high bit shorts its segment
-xs3 t8 tz3 t4 vss sg13_hv_nmos w=4u l=0.5u $ on-resistance under 4 % of a unit at slow_cold
-xs2 t4 tz2 t2 vss sg13_hv_nmos w=4u l=0.5u $ same as s3
-xs1 t2 tz1 t1 vss sg13_hv_nmos w=4u l=0.5u $ same as s3
-xs0 t1 tz0 vss vss sg13_hv_nmos w=4u l=0.5u $ same as s3
+xs3 t8 tz3 t4 vss sg13_hv_nmos w=4u l=0.6u $ on-resistance under 4 % of a unit at slow_cold
+xs2 t4 tz2 t2 vss sg13_hv_nmos w=4u l=0.6u $ same as s3
+xs1 t2 tz1 t1 vss sg13_hv_nmos w=4u l=0.6u $ same as s3
+xs0 t1 tz0 vss vss sg13_hv_nmos w=4u l=0.6u $ same as s3
 
 .ends dartrim_ztc

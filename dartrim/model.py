@@ -40,6 +40,46 @@ def law_current(current, code_from, code_to):
     return current * binary_units(code_from) / binary_units(code_to)
 
 
+
+# the zero-TC sink: rc = r_u (60 - tz), each bit shorting its binary segment, and a ptat copy of
+# 2.85/8 of m4 beside the ctat part
+RC_UNITS = 60
+Z_BITS = 4
+LOWEST_Z_CODE = 0
+HIGHEST_Z_CODE = 2**Z_BITS - 1
+MIDDLE_Z_CODE = 8
+PTAT_SHARE = 2.85 / 8
+Z_OUTPUT = "isnkz"
+
+
+def z_code_bits(code):
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise TypeError(f"tz code {code!r} is not an integer")
+    if not LOWEST_Z_CODE <= code <= HIGHEST_Z_CODE:
+        raise ValueError(f"tz code {code} outside {LOWEST_Z_CODE}..{HIGHEST_Z_CODE}")
+    return [(code >> bit) & 1 for bit in range(Z_BITS)]
+
+
+def rc_units(code):
+    z_code_bits(code)
+    return RC_UNITS - code
+
+
+def ctat_law_code(isnkz, ptat, target=1.00):
+    # isnkz(tz) = PTAT_SHARE ptat + ctat(middle) rc_units(middle) / rc_units(tz); returns the
+    # unrounded tz that brings isnkz to the target, from isnkz measured at the middle code
+    ptat_part = PTAT_SHARE * ptat
+    ctat = isnkz - ptat_part
+    wanted = target - ptat_part
+    if ctat <= 0 or wanted <= 0:
+        raise ValueError(f"no ctat part: isnkz {isnkz:g}, ptat part {ptat_part:g}")
+    return RC_UNITS - rc_units(MIDDLE_Z_CODE) * ctat / wanted
+
+
+def ctat_law_current(isnkz, ptat, code_from, code_to):
+    ptat_part = PTAT_SHARE * ptat
+    return ptat_part + (isnkz - ptat_part) * rc_units(code_from) / rc_units(code_to)
+
 @dataclass(frozen=True)
 class Parameters:
     corner: str
