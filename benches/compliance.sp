@@ -11,6 +11,11 @@ eenable enable 0 vsupply 0 1
 
 .control
 .include search.spice
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
 op
 .include now.spice
 .include alive.spice
@@ -26,6 +31,13 @@ foreach out vmsnk0 vmsnk1
     print change_pct
   end
 end
+if $mode = 1
+  let current = i(vmsnkz)
+  let isnkz_change_pct = (vecmax(current) - vecmin(current)) / mean(current) * 100
+  if $alive
+    print isnkz_change_pct
+  end
+end
 
 * sources swept by their drop from the rail, from 0.9 V to VDD-0.5 V
 dc vhsrc 0.9 $top 0.02
@@ -35,6 +47,7 @@ foreach out vmsrc0 vmsrc1
   if $alive
     print change_pct
   end
+end
 end
 .endc
 .end

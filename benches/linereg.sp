@@ -11,6 +11,11 @@ eenable enable 0 vsupply 0 1
 
 .control
 .include search.spice
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
 op
 .include now.spice
 .include alive.spice
@@ -21,6 +26,14 @@ foreach out vmsnk0 vmsnk1 vmsrc0 vmsrc1
   if $alive
     print reg_pct_per_v
   end
+end
+if $mode = 1
+  let current = i(vmsnkz)
+  let isnkz_reg_pct_per_v = (vecmax(current) - vecmin(current)) / mean(current) / 0.9 * 100
+  if $alive
+    print isnkz_reg_pct_per_v
+  end
+end
 end
 .endc
 .end

@@ -20,12 +20,19 @@ eenable enable 0 vsupply 0 1
 
 .control
 .include search.spice
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
 op
 .include now.spice
 .include alive.spice
 
 * voltage injection, then current injection; with the older plots destroyed the first is ac1
 destroy all
+alter vprobe ac = 1
+alter iprobe ac = 0
 ac dec 20 1 1e9
 let vx_v = v(vbn)
 let ix_v = i(vprobe)
@@ -40,6 +47,7 @@ let gain = -1 / (1 - 1 / (2 * (ix_v * vx_i - vx_v * ix_i) + vx_v + ix_i))
 let gain_peak = vecmax(mag(gain))
 if $alive
   print gain_peak
+end
 end
 .endc
 .end

@@ -12,8 +12,13 @@ venable enable 0 {vdd}
 
 .control
 .include search.spice
-op
 echo "trim_code = $code"
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
+op
 let iout_ua = i(vmsnk0) * 1e6
 print iout_ua
 let iout_ua = i(vmsnk1) * 1e6
@@ -22,5 +27,6 @@ let iout_ua = i(vmsrc0) * 1e6
 print iout_ua
 let iout_ua = i(vmsrc1) * 1e6
 print iout_ua
+end
 .endc
 .end

@@ -11,6 +11,11 @@ venable enable 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0)
 
 .control
 .include search.spice
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
 tran 0.2u 300u
 meas tran now0 find i(vmsnk0) at=95u
 meas tran now1 find i(vmsnk1) at=95u
@@ -20,7 +25,9 @@ meas tran now3 find i(vmsrc1) at=95u
 meas tran idd avg i(vidd) from=250u to=300u
 let idd_na = abs(idd) * 1e9
 if $alive
+  echo "zero-TC sink mode $mode"
   print idd_na
+end
 end
 .endc
 .end

@@ -19,6 +19,11 @@ eenable enable 0 vsupply 0 1
 
 .control
 .include search.spice
+
+* the zero-TC sink on, then off
+foreach mode 1 0
+alterparam zmode = $mode
+reset
 tran 0.2u 200u
 meas tran idd avg i(vidd) from=150u to=200u
 let idd_ua = abs(idd) * 1e6
@@ -30,8 +35,10 @@ meas tran now2 find i(vmsrc0) at=200u
 meas tran now3 find i(vmsrc1) at=200u
 .include alive.spice
 if $alive
+  echo "zero-TC sink mode $mode"
   print idd_ua
   print istart_na
+end
 end
 .endc
 .end

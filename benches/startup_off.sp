@@ -1,0 +1,8 @@
+* dartrim startup_off: settling, the zero-TC sink off, after 10 us and 1 ms supply ramps and after an enable edge
+.include startup_circuit.spice
+
+.control
+set modes = ( 0 )
+.include startup_runs.spice
+.endc
+.end
