@@ -11,7 +11,7 @@ main: lef
 	signoff sim signoff/dartrim.toml main --corner tt
 
 # every block drawn from the kit's devices, the macro assembled from them, and their pictures
-BLOCKS := dartrim_core dartrim_bias dartrim_start dartrim_out dartrim_ctl
+BLOCKS := dartrim_core dartrim_bias dartrim_start dartrim_out dartrim_ctl dartrim_ztc
 layout:
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py || exit 1; done
 	$(PYTHON_EXE) layout/dartrim.py

@@ -105,11 +105,9 @@ xr59 u2a t1 vss rppd w=0.5u l=36u
 * segment of 1 unit
 xr60 t1 vss vss rppd w=0.5u l=36u
 
-* end dummies, shorted
+* end dummies of the one row, shorted
 xrd0 vss vss vss rppd w=0.5u l=36u
 xrd1 vss vss vss rppd w=0.5u l=36u
-xrd2 vss vss vss rppd w=0.5u l=36u
-xrd3 vss vss vss rppd w=0.5u l=36u
 
 * trim switches, a high bit shorts its segment
 xs3 t8 tz3 t4 vss sg13_hv_nmos w=4u l=0.6u $ on-resistance under 4 % of a unit at slow_cold
