@@ -6,15 +6,18 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import LAYERS, Drawing  # noqa: E402
 
-# floorplan: the core at the origin, a strap channel over it, the other blocks in one row above
+# floorplan: the core at the origin, a strap channel over it, the other blocks in one row above, and
+# the zero-TC sink over the row's short blocks, left of the output block
 CHANNEL_Y = 78.0
 ROW_Y = 92.0
+ZTC_Y = 128.7
 PLACES = {
     "dartrim_core": (0.0, 0.0),
     "dartrim_ctl": (0.0, ROW_Y),
     "dartrim_bias": (12.7, ROW_Y),
     "dartrim_start": (46.2, ROW_Y),
     "dartrim_out": (84.0, ROW_Y),
+    "dartrim_ztc": (0.0, ZTC_Y),
 }
 EDGE_X = 0.0
 VSS_SPINE_X = 141.0
@@ -34,6 +37,7 @@ CORE_VSS = [(10.0, 1.0), (30.0, 1.0), (60.0, 1.0), (90.0, 1.0)]
 # block ports that join at the top level; the core's en and enb come from the buffer
 NETS = ["vbp", "vbpc", "vbnc", "vbnc2", "vbn", "en_buf", "enb"]
 PORT_NET = {"en": "en_buf"}
+ZTC_PINS = ["zen", "tz0", "tz1", "tz2", "tz3", "isnkz"]
 TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.4
@@ -73,7 +77,7 @@ for name, origin in PLACES.items():
 points = {net: [] for net in NETS}
 for net, taps in CORE_TAPS.items():
     points[net] += [(x, y, layer) for x, y, layer in taps]
-vdd_pads, vss_pads = [], []
+vdd_pads, vss_pads, ztc_vss = [], [], []
 for name, (cell, origin) in blocks.items():
     if name == "dartrim_core":
         continue
@@ -82,7 +86,7 @@ for name, (cell, origin) in blocks.items():
         if net == "vdd":
             vdd_pads.append((x, y))
         elif net == "vss":
-            vss_pads.append((x, y))
+            (ztc_vss if name == "dartrim_ztc" else vss_pads).append((x, y))
         elif net in points:
             points[net].append((x, y, "metal3"))
 ctl_pads = pads(*blocks["dartrim_ctl"])
@@ -127,8 +131,10 @@ rect("metal5", EDGE_X, pad_y - RAIL_WIDTH / 2, VSS_SPINE_X + RAIL_WIDTH, pad_y +
 rect("metal5", VSS_SPINE_X, 0.0, VSS_SPINE_X + RAIL_WIDTH, pad_y + RAIL_WIDTH / 2)
 for x, y in CORE_VSS:
     via(x, y, "metal1", "metal5")
-for x, y in vss_pads:
+for x, y in vss_pads + ztc_vss:
     via(x, y, "metal3", "metal5")
+for x, y in ztc_vss:
+    rect("metal5", x - RAIL_WIDTH / 2, pad_y, x + RAIL_WIDTH / 2, y + 0.5)
 label("vss", "metal5", VSS_SPINE_X + RAIL_WIDTH / 2, RAIL_WIDTH / 2)
 
 # trim pins on the bottom edge, from the gate contacts that the core labels
@@ -140,14 +146,15 @@ for bit in range(5):
     stubs.append((f"trim{bit}", x, 0.0, y))
     label(f"trim{bit}", "metal4", x, 0.5)
 
-# output pins on the top edge
-out_cell, out_origin = blocks["dartrim_out"]
-top_y = out_origin[1] + out_cell.dbbox().top
-for port, (x, y) in pads(out_cell, out_origin).items():
-    if port.startswith("is"):
-        via(x, y, "metal3", "metal4")
-        rect("metal4", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, top_y)
-        label(port, "metal4", x, top_y - 0.5)
+# output pins, and the zero-TC sink's enable and trim pins, on the top edge
+top_y = max(origin[1] + cell.dbbox().top for cell, origin in blocks.values())
+top_pins = [(port, xy) for port, xy in pads(*blocks["dartrim_out"]).items() if port.startswith("is")]
+top_pins += [(port, xy) for port, xy in pads(*blocks["dartrim_ztc"]).items() if port in ZTC_PINS]
+for port, (x, y) in top_pins:
+    via(x, y, "metal3", "metal4")
+    rect("metal4", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, top_y)
+    stubs.append((port, x, y, top_y))
+    label(port, "metal4", x, top_y - 0.5)
 
 # enable pin on the left edge
 en_x, en_y = ctl_pads["en"]

@@ -52,6 +52,22 @@ def test_symbol_pins_match_the_subcircuit_in_order():
     assert differences(ports, pins) == []
 
 
+def test_symbol_has_every_port_of_the_macro():
+    pins = symbol_pins((CELLS / "dartrim.sym").read_text())
+
+    assert len(pins) == 18
+    assert pins[-6:] == ["zen", "tz0", "tz1", "tz2", "tz3", "isnkz"]
+
+
+def test_zero_tc_pins_face_the_right_way():
+    text = (CELLS / "dartrim.sym").read_text()
+    directions = dict(re.findall(r"\{name=(\w+) dir=(\w+)\}", text))
+
+    assert [directions[name] for name in ("zen", "tz0", "tz1", "tz2", "tz3")] == ["in"] * 5
+    assert directions["isnkz"] == "inout"
+    assert re.search(r"^B 5 137\.5 \S+ 142\.5 \S+ \{name=isnkz ", text, re.M)
+
+
 def test_symbol_netlists_as_a_subcircuit_call():
     text = (CELLS / "dartrim.sym").read_text()
 
