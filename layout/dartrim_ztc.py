@@ -108,14 +108,15 @@ label("t2", "metal2", taps[2][0], TOP_HEAD)
 label("t1", "metal2", taps[3][0], TOP_HEAD)
 vbar("metal1", switch_nodes[4], CY + 3.9, MID_TIE_Y + 0.4, 0.08)
 
-# switch gates out to their pads, spread to the pad pitch
-for index, gate in enumerate(switch_gates):
+# switch gates out to their pads, spread to the pad pitch; s3 on tz3, the msb
+bits = ["tz3", "tz2", "tz1", "tz0"]
+for index, (gate, bit) in enumerate(zip(switch_gates, bits)):
     contact_y = up_tab(gate, CY + 4.18)
     pad_x = switch_gates[0] + 0.98 * 1.5 + 1.5 * (index - 1.5)
     via(gate, contact_y, "metal1", "metal2")
     hbar("metal2", gate, pad_x, contact_y, 0.2)
     via(pad_x, contact_y, "metal2", "metal3")
-    drawing.pad(f"tz{3 - index}", pad_x, contact_y)
+    drawing.pad(bit, pad_x, contact_y)
 
 # sink under its cascodes: z for the output, r for the reference, r inside
 pattern = ["z", "r", "r", "z"]
