@@ -4,7 +4,20 @@ import re
 import sys
 from dataclasses import dataclass
 
-from dartrim.model import HIGHEST_CODE, LOWEST_CODE, OUTPUTS, STRING_UNITS, binary_units, law_current
+from dartrim.model import (
+    HIGHEST_CODE,
+    HIGHEST_Z_CODE,
+    LOWEST_CODE,
+    LOWEST_Z_CODE,
+    MIDDLE_Z_CODE,
+    OUTPUTS,
+    STRING_UNITS,
+    Z_OUTPUT,
+    binary_units,
+    ctat_law_code,
+    ctat_law_current,
+    law_current,
+)
 
 TARGET = 1.00
 RECORD_CODE = 16
@@ -30,10 +43,21 @@ class TrimResult:
     reason: str
 
 
+@dataclass(frozen=True)
+class CtatResult:
+    accepted: bool
+    code: int | None
+    computed: float
+    isnkz: float
+    ptat: float
+    reason: str
+
+
 def parse_record(text):
     # one "name value" pair a line, in any order: "code N" with N in 0..31
     # and one line for each output pin with its current in uA; blank lines
-    # and lines starting with "#" are ignored
+    # and lines starting with "#" are ignored; an optional isnkz line holds
+    # isnkz at the chosen code with tz at its middle code
     code = None
     currents = {}
     seen = False
@@ -61,7 +85,7 @@ def parse_record(text):
                 )
             continue
 
-        if name not in OUTPUTS:
+        if name not in OUTPUTS and name != Z_OUTPUT:
             raise RecordError(f"line {number}: unknown name {name!r}")
         if name in currents:
             raise RecordError(f"line {number}: duplicate output {name}")
@@ -94,15 +118,15 @@ def _current(value, where, error):
     return current
 
 
-def _checked(currents):
-    unknown = sorted(set(currents) - set(OUTPUTS))
+def _checked(currents, outputs=OUTPUTS):
+    unknown = sorted(set(currents) - set(outputs))
     if unknown:
         raise ValueError("unknown output " + ", ".join(unknown))
-    missing = [name for name in OUTPUTS if name not in currents]
+    missing = [name for name in outputs if name not in currents]
     if missing:
         raise ValueError("missing output " + ", ".join(missing))
 
-    return {name: _current(currents[name], name, ValueError) for name in OUTPUTS}
+    return {name: _current(currents[name], name, ValueError) for name in outputs}
 
 
 def compute_code(currents_at_16):
@@ -132,12 +156,45 @@ def compute_code(currents_at_16):
     return TrimResult(False, None, computed, mean, reason)
 
 
-def verify(currents_at_code):
-    currents = _checked(currents_at_code)
-    passed = all(VERIFY_LOW <= currents[name] <= VERIFY_HIGH for name in OUTPUTS)
+def compute_ctat_code(isnkz_at_middle, ptat):
+    # ptat is the outputs' current at the chosen code, as the production trim's law predicts it
+    isnkz = _current(isnkz_at_middle, Z_OUTPUT, ValueError)
+    ptat = _current(ptat, "ptat", ValueError)
 
-    worst_name = OUTPUTS[0]
-    for name in OUTPUTS[1:]:
+    try:
+        computed = ctat_law_code(isnkz, ptat, TARGET)
+    except ValueError as error:
+        # no tz reaches the target; the infinite code points to the nearer end
+        computed = math.inf if isnkz < TARGET else -math.inf
+        return CtatResult(False, None, computed, isnkz, ptat, str(error))
+
+    # halves round up, toward the higher current, as for the trim code
+    code = math.floor(computed + 0.5)
+    if LOWEST_Z_CODE <= code <= HIGHEST_Z_CODE:
+        return CtatResult(True, code, computed, isnkz, ptat, "")
+
+    end = LOWEST_Z_CODE if code < LOWEST_Z_CODE else HIGHEST_Z_CODE
+    predicted = ctat_law_current(isnkz, ptat, MIDDLE_Z_CODE, end)
+    error = abs(predicted - TARGET) / TARGET
+    if error <= END_TOLERANCE + 1e-9:
+        return CtatResult(True, end, computed, isnkz, ptat, "")
+
+    reason = (
+        f"computed tz {computed:.2f} beyond {LOWEST_Z_CODE}..{HIGHEST_Z_CODE}; "
+        f"tz {end} predicts {predicted:.3f} uA, {100 * error:.1f} % from {TARGET:.2f} uA"
+    )
+    return CtatResult(False, None, computed, isnkz, ptat, reason)
+
+
+def verify(currents_at_code, outputs=None):
+    # every output given when outputs is None, isnkz included if present
+    if outputs is None:
+        outputs = OUTPUTS + ((Z_OUTPUT,) if Z_OUTPUT in currents_at_code else ())
+    currents = _checked(currents_at_code, outputs)
+    passed = all(VERIFY_LOW <= currents[name] <= VERIFY_HIGH for name in outputs)
+
+    worst_name = outputs[0]
+    for name in outputs[1:]:
         if abs(currents[name] - TARGET) > abs(currents[worst_name] - TARGET):
             worst_name = name
 
@@ -184,43 +241,68 @@ def _record_currents(record_text):
     code, currents = parse_record(record_text)
     if code != RECORD_CODE:
         raise RecordError(f"record taken at code {code}, trim needs code {RECORD_CODE}")
-    return currents
+    isnkz = currents.pop(Z_OUTPUT, None)
+    return currents, isnkz
+
+
+def _ctat(result, isnkz):
+    return compute_ctat_code(isnkz, law_current(result.mean, RECORD_CODE, result.code))
 
 
 def trim(record_text, measure):
-    result = compute_code(_record_currents(record_text))
-    if not result.accepted:
-        return {
-            "code": None,
-            "computed": result.computed,
-            "accepted": False,
-            "verified": False,
-            "worst": None,
-            "reason": result.reason,
-        }
-
-    passed, worst_name, worst_value = verify(measure(result.code))
-    return {
-        "code": result.code,
+    # a record with isnkz also gets tz, and measure then takes the code and tz
+    currents, isnkz = _record_currents(record_text)
+    result = compute_code(currents)
+    answer = {
+        "code": None,
         "computed": result.computed,
-        "accepted": True,
-        "verified": passed,
-        "worst": (worst_name, worst_value),
-        "reason": "" if passed else f"{worst_name} at {worst_value:.3f} uA",
+        "accepted": False,
+        "verified": False,
+        "worst": None,
+        "reason": result.reason,
+        "tz": None,
+        "tz_computed": None,
     }
+    if not result.accepted:
+        return answer
+    answer["code"] = result.code
+
+    if isnkz is None:
+        outputs = OUTPUTS
+        measured = measure(result.code)
+    else:
+        ctat = _ctat(result, isnkz)
+        answer["tz_computed"] = ctat.computed
+        if not ctat.accepted:
+            answer["reason"] = f"tz at code {result.code}: {ctat.reason}"
+            return answer
+        answer["tz"] = ctat.code
+        outputs = OUTPUTS + (Z_OUTPUT,)
+        measured = measure(result.code, ctat.code)
+
+    # verify what the record holds, even if the measurement holds more
+    currents_at_code = {name: measured[name] for name in outputs if name in measured}
+    passed, worst_name, worst_value = verify(currents_at_code, outputs)
+    answer.update(
+        accepted=True,
+        verified=passed,
+        worst=(worst_name, worst_value),
+        reason="" if passed else f"{worst_name} at {worst_value:.3f} uA",
+    )
+    return answer
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m dartrim.trim",
-        description="trim code from a tester record taken at code 16",
+        description="trim code, and tz when the record holds isnkz, from a tester record taken at code 16",
     )
     parser.add_argument("record")
     arguments = parser.parse_args(argv)
 
     try:
         with open(arguments.record, encoding="utf-8") as file:
-            currents = _record_currents(file.read())
+            currents, isnkz = _record_currents(file.read())
     except (OSError, UnicodeDecodeError, RecordError) as error:
         print(f"{arguments.record}: {error}", file=sys.stderr)
         return 2
@@ -229,8 +311,17 @@ def main(argv=None):
     if not result.accepted:
         print(f"rejected: {result.reason}")
         return 1
+    if isnkz is None:
+        print(f"code {result.code}")
+        return 0
+
+    ctat = _ctat(result, isnkz)
+    if not ctat.accepted:
+        print(f"rejected: tz at code {result.code}: {ctat.reason}")
+        return 1
 
     print(f"code {result.code}")
+    print(f"tz {ctat.code}")
     return 0
 
 

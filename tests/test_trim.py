@@ -10,6 +10,7 @@ from dartrim.trim import (
     RecordError,
     centre_code,
     compute_code,
+    compute_ctat_code,
     parse_record,
     trim,
     verify,
@@ -369,3 +370,263 @@ def test_cli_record_at_another_code(tmp_path):
 
 def test_cli_missing_file(tmp_path):
     assert run_cli(tmp_path / "absent.txt").returncode == 2
+
+
+# ctat code of the zero-TC sink
+
+SHARE = 2.85 / 8
+
+
+def ctat_law(isnkz_at_8, ptat, tz):
+    # rc is 60 - tz units, so the ctat part scales by 52 / (60 - tz) from tz 8
+    return SHARE * ptat + (isnkz_at_8 - SHARE * ptat) * 52 / (60 - tz)
+
+
+def isnkz_for(computed, ptat=1.0):
+    # isnkz at tz 8 for which the law computes the given tz
+    return SHARE * ptat + (60 - computed) * (1 - SHARE * ptat) / 52
+
+
+def z_record(currents, isnkz, code=16):
+    return record(currents, code) + f"isnkz {isnkz}\n"
+
+
+def both_measure(currents_at_16, isnkz_at_8, calls):
+    def measure(code, tz):
+        calls.append((code, tz))
+        currents = {name: law(value, code) for name, value in currents_at_16.items()}
+        ptat = sum(currents.values()) / len(currents)
+        currents["isnkz"] = ctat_law(isnkz_at_8, ptat, tz)
+        return currents
+
+    return measure
+
+
+def test_mean_of_0_911_and_isnkz_of_1_060_give_codes_22_and_3():
+    # code 22 puts the outputs at 0.911 x 65 / 59 = 1.0036 uA, and its ptat part at 0.3575 uA
+    ptat = 0.911 * 65 / 59
+    ctat = 1.060 - SHARE * ptat
+    expected = 60 - 52 * ctat / (1 - SHARE * ptat)
+    assert expected == pytest.approx(3.144, abs=1e-3)
+
+    calls = []
+    result = trim(z_record(uniform(0.911), 1.060), both_measure(uniform(0.911), 1.060, calls))
+
+    assert result["code"] == 22
+    assert result["tz_computed"] == pytest.approx(expected, abs=1e-9)
+    assert result["tz"] == 3
+    assert result["tz"] not in (6, 13)
+    assert calls == [(22, 3)]
+    assert result["accepted"] and result["verified"]
+    assert ctat_law(1.060, ptat, 3) == pytest.approx(1.0, abs=0.01)
+
+
+def test_ctat_code_rounds_halves_up():
+    assert compute_ctat_code(isnkz_for(6.5), 1.0).code == 7
+    assert compute_ctat_code(isnkz_for(6.49), 1.0).code == 6
+
+
+def test_ctat_codes_inside_the_range_are_kept():
+    for tz in range(16):
+        result = compute_ctat_code(isnkz_for(tz), 1.0)
+        assert result.accepted
+        assert result.code == tz
+        assert result.computed == pytest.approx(tz)
+
+
+def test_higher_isnkz_gives_a_lower_ctat_code():
+    assert compute_ctat_code(1.02, 1.0).code < compute_ctat_code(1.00, 1.0).code
+    assert compute_ctat_code(1.00, 1.0).code < compute_ctat_code(0.98, 1.0).code
+
+
+# ctat end codes, 4 % at tz 0 lies at a computed -3.73, at tz 15 at 17.80
+
+@pytest.mark.parametrize("computed", [-0.4, -1.0, -3.0, -3.7])
+def test_ctat_code_below_0_within_tolerance_is_set_to_0(computed):
+    isnkz = isnkz_for(computed)
+    assert abs(ctat_law(isnkz, 1.0, 0) - 1.0) <= 0.04
+
+    result = compute_ctat_code(isnkz, 1.0)
+
+    assert result.computed == pytest.approx(computed)
+    assert result.accepted
+    assert result.code == 0
+
+
+@pytest.mark.parametrize("computed", [-3.8, -6.0])
+def test_ctat_code_beyond_0_is_rejected(computed):
+    isnkz = isnkz_for(computed)
+    assert abs(ctat_law(isnkz, 1.0, 0) - 1.0) > 0.04
+
+    result = compute_ctat_code(isnkz, 1.0)
+
+    assert result.computed == pytest.approx(computed)
+    assert not result.accepted
+    assert result.code is None
+    assert "tz 0" in result.reason
+
+
+@pytest.mark.parametrize("computed", [15.4, 16.0, 17.0, 17.7])
+def test_ctat_code_above_15_within_tolerance_is_set_to_15(computed):
+    isnkz = isnkz_for(computed)
+    assert abs(ctat_law(isnkz, 1.0, 15) - 1.0) <= 0.04
+
+    result = compute_ctat_code(isnkz, 1.0)
+
+    assert result.accepted
+    assert result.code == 15
+
+
+@pytest.mark.parametrize("computed", [17.9, 20.0])
+def test_ctat_code_beyond_15_is_rejected(computed):
+    isnkz = isnkz_for(computed)
+    assert abs(ctat_law(isnkz, 1.0, 15) - 1.0) > 0.04
+
+    result = compute_ctat_code(isnkz, 1.0)
+
+    assert not result.accepted
+    assert result.code is None
+    assert "tz 15" in result.reason
+
+
+def test_isnkz_without_a_ctat_part_is_rejected():
+    # 0.3 uA lies below the ptat part of 0.356 uA, so no tz reaches the target
+    result = compute_ctat_code(0.3, 1.0)
+
+    assert not result.accepted
+    assert result.code is None
+    assert result.computed == math.inf
+    assert "ctat" in result.reason
+
+
+def test_trim_rejected_ctat_code_is_not_measured():
+    result = trim(
+        z_record(uniform(1.0), isnkz_for(20.0)),
+        lambda *codes: pytest.fail("measured a rejected part"),
+    )
+
+    assert result["code"] == 16
+    assert result["tz"] is None
+    assert result["tz_computed"] == pytest.approx(20.0)
+    assert not result["accepted"] and not result["verified"]
+    assert "tz 15" in result["reason"]
+
+
+def test_trim_rejected_ptat_code_gets_no_ctat_code():
+    result = trim(
+        z_record(uniform(mean_for(-5)), 1.0),
+        lambda *codes: pytest.fail("measured a rejected part"),
+    )
+
+    assert result["code"] is None and result["tz"] is None
+    assert result["tz_computed"] is None
+    assert not result["accepted"]
+
+
+def test_trim_verifies_isnkz_too():
+    currents = uniform(0.911)
+
+    def measure(code, tz):
+        return {**{name: law(0.911, code) for name in OUTPUTS}, "isnkz": 1.07}
+
+    result = trim(z_record(currents, 1.060), measure)
+
+    assert result["accepted"] and not result["verified"]
+    assert result["worst"] == ("isnkz", 1.07)
+
+
+def test_trim_needs_isnkz_in_the_measurement():
+    def measure(code, tz):
+        return {name: law(0.911, code) for name in OUTPUTS}
+
+    with pytest.raises(ValueError, match="isnkz"):
+        trim(z_record(uniform(0.911), 1.060), measure)
+
+
+def test_trim_without_isnkz_ignores_a_measured_isnkz():
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return {**{name: law(0.911, code) for name in OUTPUTS}, "isnkz": 2.0}
+
+    result = trim(record(uniform(0.911)), measure)
+
+    assert calls == [22]
+    assert result["verified"]
+    assert result["tz"] is None
+
+
+def test_verify_worst_of_five_in_both_orders():
+    values = [1.0, 1.0, 1.0, 1.0]
+    low_first = {**dict(zip(OUTPUTS, [0.96, 1.0, 1.0, 1.0])), "isnkz": 1.03}
+    low_last = {**dict(zip(OUTPUTS, values)), "isnkz": 0.96}
+
+    assert verify(low_first) == (True, "isnk0", 0.96)
+    assert verify(low_last) == (True, "isnkz", 0.96)
+    assert verify({**dict(zip(OUTPUTS, values)), "isnkz": 0.94})[0] is False
+
+
+def test_parse_record_with_isnkz():
+    code, currents = parse_record(z_record(GOOD, "1.013"))
+
+    assert code == 16
+    assert currents == {"isnk0": 0.921, "isnk1": 0.918, "isrc0": 0.923, "isrc1": 0.920, "isnkz": 1.013}
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        pytest.param(z_record(GOOD, "1.0x"), id="isnkz non-number"),
+        pytest.param(z_record(GOOD, "-1.013"), id="isnkz negative"),
+        pytest.param(z_record(GOOD, "0"), id="isnkz zero"),
+        pytest.param(z_record(GOOD, "inf"), id="isnkz inf"),
+        pytest.param(z_record(GOOD, "-inf"), id="isnkz minus inf"),
+        pytest.param(z_record(GOOD, "nan"), id="isnkz nan"),
+        pytest.param(z_record(GOOD, "1.013") + "isnkz 1.013\n", id="isnkz duplicate"),
+        pytest.param(record(GOOD) + "isnkz\n", id="isnkz value missing"),
+        pytest.param(record(GOOD) + "isnkz 1.013 uA\n", id="isnkz three fields"),
+        pytest.param(garbled(isnk1=None, isrc1=None) + "isnkz 1.013\n", id="two outputs missing"),
+        pytest.param(z_record(GOOD, "1.013").replace("code 16\n", ""), id="isnkz without code"),
+    ],
+)
+def test_garbled_isnkz_record_is_refused(text):
+    with pytest.raises(RecordError):
+        trim(text, lambda *codes: pytest.fail("measured a garbled record"))
+
+
+def test_cli_on_record_with_isnkz():
+    path = CASES / "record_code16_isnkz.txt"
+    values = dict(line.split() for line in path.read_text().splitlines() if not line.startswith("#"))
+    mean = sum(float(values[name]) for name in OUTPUTS) / len(OUTPUTS)
+    code = math.floor(81 - 65 * mean + 0.5)
+    ptat = mean * 65 / (81 - code)
+    isnkz = float(values["isnkz"])
+    tz = math.floor(60 - 52 * (isnkz - SHARE * ptat) / (1 - SHARE * ptat) + 0.5)
+    assert (code, tz) == (21, 6)
+
+    result = run_cli(path)
+
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["code", "21", "tz", "6"]
+
+
+def test_cli_rejected_ctat_code(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(z_record(uniform(1.0), isnkz_for(-6.0)))
+
+    result = run_cli(path)
+
+    assert result.returncode == 1
+    assert result.stdout.startswith("rejected")
+    assert "tz 0" in result.stdout
+
+
+def test_cli_garbled_isnkz(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text(z_record(GOOD, "inf"))
+
+    result = run_cli(path)
+
+    assert result.returncode == 2
+    assert "not finite" in result.stderr
