@@ -212,7 +212,9 @@ isrc0 0.923
 isrc1 0.920
 ```
 
-A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample, driven in pipe mode: code 16, the computed code, then the neighbouring codes up to the two around 1.00 uA for the centring code.
+A record may also hold a line `isnkz VALUE`, measured at the chosen code with tz at its middle code 8. The trim then also computes tz from the fixed law of the zero-TC sink, rc = r_u (60 - tz) with a PTAT share of 2.85/8, taking the PTAT part from the outputs' current that the binary law predicts at the chosen code. tz is rounded as the code is, and printed on a second line (`tz N`). A tz computed beyond 0 or 15 is set to the end code while the law predicts isnkz there within 4 % of 1.00 uA, and the part is rejected otherwise. Verification then covers isnkz as well, at both chosen codes. A record of the four outputs alone is trimmed as before.
+
+A garbled or incomplete record ends the program with exit code 2. The trim bench (`python3 -m benches.trim`, run by signoff from the project's root) applies the same flow to the transistors, one ngspice session a mismatch sample, driven in pipe mode: code 16, the computed code, isnkz there at tz 8, the computed tz, then the neighbouring codes up to the two around 1.00 uA for the centring code. In the same session it sweeps the temperature from 27 C up to 125 C and down to -40 C at both chosen codes, and prints isnkz at 27 C, -40 C and 125 C, its drift (max - min over the sweep, against its value at 27 C) and tz. A part rejected on either code is shown at the end code nearest the computed one, and a rejected tz is printed as computed, beyond 0 to 15.
 
 ## Repository
 
