@@ -114,7 +114,8 @@ def figures(measure, sweep):
     elif result["tz"] is None and isnkz > 0:
         notes.append(f"rejected, {result['reason']}; shown at tz {tz}")
     elif not result["verified"]:
-        notes.append(f"verify failed at code {code} and tz {tz}, {result['reason']}")
+        where = f"code {code}" if result["tz"] is None else f"code {code} and tz {tz}"
+        notes.append(f"verify failed at {where}, {result['reason']}")
 
     trimmed = measure(code, tz)
     lines = [f"iout_ua = {trimmed[name]:#.6g}" for name in OUTPUTS]
@@ -140,8 +141,8 @@ def figures(measure, sweep):
     lines.append(f"isnkz_cold_ua = {curve[COLDEST]:#.6g}")
     lines.append(f"isnkz_hot_ua = {curve[HOTTEST]:#.6g}")
 
-    # a rejected tz is printed as computed, beyond 0..15, where it fails its row; with no ctat part
-    # there is no computed tz, and isnkz far from the target fails instead
+    # tz as computed, so that a rejected one lands beyond 0..15 and fails its row; with no ctat
+    # part there is no computed tz, and isnkz far from the target fails instead
     if result["tz"] is not None:
         lines.append(f"tz_code = {tz}")
     elif math.isfinite(computed):
