@@ -2,7 +2,7 @@
 dartrim
 =======
 
-dartrim is a trimmed PTAT bias-current reference for IHP SG13G2, built as a hard macro. It gives two cascoded 1.00 uA sinks and two cascoded 1.00 uA sources, proportional to absolute temperature, from a supply of 2.7 to 3.6 V over -40 to 125 C. An enable input powers it down, and a five-bit static trim code, set once in production, centres the outputs. It is meant for the housekeeping blocks of a power-management chip that idles at tens of microwatts.
+dartrim is a trimmed PTAT bias-current reference for IHP SG13G2, built as a hard macro. It gives two cascoded 1.00 uA sinks and two cascoded 1.00 uA sources, proportional to absolute temperature, from a supply of 2.7 to 3.6 V over -40 to 125 C. An enable input powers it down, and a five-bit static trim code, set once in production, centres the outputs. A fifth output, the sink isnkz, gives 1.00 uA with a zero temperature coefficient when the static input zen is high, and has a four-bit trim of its own. It is meant for the housekeeping blocks of a power-management chip that idles at tens of microwatts.
 
 Operation
 =========
@@ -53,8 +53,23 @@ Pins
      - 0.5 V to VDD - 0.9 V
      - 1.00 uA PTAT out of the pin
      - top, Metal4
+   * - zen
+     - input
+     - CMOS, vdd domain, static
+     - high turns the zero-TC sink on, low leaves it off and drawing nothing
+     - top, Metal4
+   * - tz0 to tz3
+     - input
+     - CMOS, vdd domain, static
+     - the zero-TC sink's own trim code, tz3 the MSB, a higher code gives more current
+     - top, Metal4
+   * - isnkz
+     - output
+     - 0.9 V to VDD - 0.5 V
+     - 1.00 uA zero-TC into the pin, while zen and en are high
+     - top, Metal4
 
-The top level is ``.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1`` in cells/dartrim.spice.
+The top level is ``.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz`` in cells/dartrim.spice. The first twelve ports keep the order that they had before the zero-TC sink was added.
 
 Operating conditions
 ====================
@@ -88,6 +103,11 @@ Operating conditions
      -
      - VDD - 0.9
      - V
+   * - Zero-TC sink pin voltage (isnkz)
+     - 0.9
+     -
+     - VDD - 0.5
+     - V
 
 Every device is an sg13_hv MOSFET at L of at least 0.6 um (NMOS) or 0.5 um (PMOS), the lengths at which the kit rates its gate for 3.3 V. A supply above 3.3 V exceeds that 3.3 V gate rating. The fast_hot corner (3.6 V) is simulated there, but no reliability analysis has been made for operation above 3.3 V.
 
@@ -102,19 +122,35 @@ A start-up branch senses a dead loop on the NMOS side and, while the loop is dea
 
 During start-up the outputs overshoot before they settle. In the start-up curve below (tt, 27 C) the sources reach 3.2 uA after the supply ramp and 6.5 uA after the enable edge, and the sinks 2.3 and 3.4 uA, for a few microseconds.
 
+Zero-TC sink
+============
+
+The zero-TC sink isnkz is a mode, turned on by the static input zen. It adds a block, dartrim_ztc, and its pins, and changes nothing in the PTAT path. Its output is the sum of a CTAT part and a PTAT part:
+
+isnkz = a I_PTAT + (VBE(Q1) + VGS(M1, I_PTAT) - VGS(Mc, I_C)) / Rc(tz)
+
+Mc is a copy of M1 on vbn with M1's length and, at 27 C, M1's current density (13/20 um against 20/20 um, cascoded on vbnc as M1 is). Its source therefore follows Q1's node, and Rc turns that voltage into the CTAT part I_C. M1's current rises with temperature while Mc's falls, so their VGS differ by a few tens of millivolts at the ends of the range. That difference flattens the CTAT part's slope, and it is part of the sizing and of the model. A PMOS mirror copies I_C into the sum, beside a PTAT copy of M4 of 2.85/8 (a = 0.356). The sum feeds a wide-swing cascoded NMOS mirror sized like the PTAT sinks. At 27 C the CTAT part is 0.64 of isnkz and the PTAT part 0.36. The CTAT part falls by about 1870 ppm/K and the PTAT part rises by about 3370 ppm/K, so the two slopes cancel at that share. Both parts are divided by rppd resistances, so the resistors' own coefficient of +170 ppm/K enters both alike.
+
+Rc is made of 60 identical rppd units, 0.5 um wide and 36 um long (18.4 kOhm), of which 45 are fixed and 15 form segments of 1, 2, 4 and 8 units. Each segment is shorted by an NMOS switch whose gate is its trim bit, so Rc(tz) = r_u (60 - tz) and a higher code gives more current. At the typical corner code 7 gives 1.00 uA. Relative to code 7 the CTAT trim moves isnkz from -7.5 % at code 0 to +11.4 % at code 15, in steps of 1.0 to 1.65 %.
+
+With zen low or en low, a gate in the block turns the CTAT mirror's gate to vdd, opens the PTAT copy's drain with a series switch and pulls the sum's gate to vss, so the block draws no current. Mc draws nothing until vbn rises, so the sink starts with the loop.
+
 Production trim
 ===============
 
-The IP is trimmed once, at 27 C, by the Python package dartrim. The trim code is held outside the macro and drives trim0 to trim4, and one code serves all four outputs.
+The IP is trimmed once, at 27 C, by the Python package dartrim. The trim codes are held outside the macro and drive trim0 to trim4 and tz0 to tz3. One PTAT code serves all four PTAT outputs, and the zero-TC sink's own code follows from isnkz at that code.
 
-1. The tester sets code 16 and measures the four output currents.
+1. The tester sets code 16 and tz 8 and measures the four output currents.
 2. ``python3 -m dartrim.trim RECORD`` reads the record and computes the code from the fixed binary law R(code) = r_u (81 - code). It computes 81 - 65 I/(1.00 uA), where I is the mean of the four currents at code 16, and rounds it to the nearest code, a half upward. The law is never replaced by fitted segment weights, so that a wiring fault in the string shows at verification.
-3. The tester sets that code.
-4. The tester measures the four outputs again. Each must lie from 0.95 to 1.05 uA, or the part is rejected (dartrim.trim.verify).
+3. The tester sets that code, measures isnkz at tz 8 and adds it to the record as ``isnkz VALUE``.
+4. The program computes tz from the fixed law Rc(tz) = r_u (60 - tz) as 60 - 52 (I_z - a I_P)/(1.00 uA - a I_P), where I_z is isnkz at tz 8, a is 2.85/8 and I_P the PTAT current that the binary law predicts at the chosen code, and rounds it the same way.
+5. The tester sets tz and measures all five outputs again. Each must lie from 0.95 to 1.05 uA, or the part is rejected (dartrim.trim.verify).
 
-A code computed beyond 0 or 31 is set to that end code while the law predicts the end code within 4 % of 1.00 uA. The part is rejected otherwise. A part is therefore accepted only if its mean at code 16 lies from 0.7385 to 1.296 uA. For example, a mean of 0.920 uA gives code 21, and a mean of 0.75 uA gives a computed code of 32.3, which is set to 31, where the law predicts 0.975 uA.
+A record of the four PTAT outputs alone is trimmed exactly as before, to the same PTAT code.
 
-The record holds one ``name value`` pair a line, with currents in uA. Blank lines and lines that begin with ``#`` are ignored.
+A code computed beyond 0 or 31 is set to that end code while the law predicts the end code within 4 % of 1.00 uA. The part is rejected otherwise. A part is therefore accepted only if its mean at code 16 lies from 0.7385 to 1.296 uA. For example, a mean of 0.920 uA gives code 21, and a mean of 0.75 uA gives a computed code of 32.3, which is set to 31, where the law predicts 0.975 uA. tz is treated alike at its end codes 0 and 15, with the law of Rc predicting isnkz there.
+
+The record holds one ``name value`` pair a line, with currents in uA. Blank lines and lines that begin with ``#`` are ignored. The four PTAT outputs are taken at code 16, and isnkz, where the record holds it, at the chosen code and tz 8. The record below gives code 21 and tz 3.
 
 ::
 
@@ -123,6 +159,7 @@ The record holds one ``name value`` pair a line, with currents in uA. Blank line
    isnk1 0.918
    isrc0 0.923
    isrc1 0.920
+   isnkz 1.060
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +168,7 @@ The record holds one ``name value`` pair a line, with currents in uA. Blank line
    * - Exit code
      - Meaning
    * - 0
-     - the code is printed as ``code N``
+     - the code is printed as ``code N``, and tz as ``tz N`` when the record holds isnkz
    * - 1
      - the part is rejected, and the reason is printed
    * - 2

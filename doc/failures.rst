@@ -427,3 +427,77 @@ Fault builds that broke each other
 :Fix: The shared drawing module gives every draw a temporary folder of its
    own before it loads the library, and removes it at exit. Four
    ``make layout`` runs side by side now draw the same GDS.
+
+Switches of the zero-TC sink below the kit's length
+===================================================
+
+:Seen: The first schematic of dartrim_ztc failed the project's length
+   test: its four trim switches and the PTAT copy's series switch were
+   NMOS of 0.5 um.
+:Cause: The sizes were taken from the PMOS of the control block, whose
+   minimum is 0.5 um, where an sg13_hv NMOS needs 0.6 um.
+:Fix: Every NMOS of the block is at least 0.6 um long.
+
+Tie row inside the thick-oxide marker's edge
+============================================
+
+:Seen: The first drawing of dartrim_ztc failed TGO.a in the kit's DRC.
+:Cause: The bottom substrate tie row sat 0.05 um inside the edge of the
+   thick-oxide marker.
+:Fix: The tie row was raised to y = 0.27 um and the sink above it to
+   y = 1.33 um, so the row lies wholly inside the marker.
+
+Slivers and small shapes in dartrim_ztc
+=======================================
+
+:Seen: pSD.b, M1.d, M2.d and M1.b errors in the first drawings of the
+   block.
+:Cause: A 0.05 um pSD notch between two PMOS of the island, lone gate
+   contacts and short Metal2 jogs under the minimum area, and a Metal1
+   bar that left a notch beside a via pad.
+:Fix: One pSD fill over the island's PMOS, a 0.30 by 0.32 um Metal1 pad
+   on every gate contact, 0.4 um tall jogs and a 0.26 um bar, and the
+   island's vdd bus moved 0.15 um from pl3's contacts.
+
+Short between pz and zoff
+=========================
+
+:Seen: LVS of dartrim_ztc merged the nets pz and zoff.
+:Cause: The shared via primitive from Metal1 to Metal3 draws a 0.62 um
+   wide Metal2 landing, which reached the gate riser of the diode switch
+   beside it.
+:Fix: A narrow via stack drawn in place (a 0.29 by 0.52 um Metal2
+   landing), moved 0.1 um away from the riser.
+
+Ties that met only through the substrate
+========================================
+
+:Seen: LVS reported vss pieces of dartrim_ztc that reach their net only
+   through the substrate.
+:Cause: The tie row under the sink, the tie row over Rc and the small tie
+   beside the series switch had no metal between them.
+:Fix: The shorting rail of Rc's right dummy runs on to the tie row over
+   Rc, and a Metal1 strap on the block's right edge joins the small tie
+   to the bottom row.
+
+Temperature sweep of the trim bench from the cold end
+=====================================================
+
+:Seen: In the trim bench, a dc temperature sweep of the whole circuit
+   started at -40 C needed gmin stepping twice and took about 12 s a
+   sample, with a warning from the OSDI model of one of Rc's units.
+:Cause: The sweep's first point has no solution near it to start from,
+   and at -40 C the loop's operating point converges slowly.
+:Fix: Two sweeps from 27 C, one up to 125 C and one down to -40 C, each
+   starting from the 27 C solution. They take 4.6 s together and give
+   the same figures.
+
+Temperature curve without the PTAT currents
+===========================================
+
+:Seen: The first temperature curve with the zero-TC sink stopped with an
+   empty ``alterparam zcode`` line.
+:Cause: The deck read the four PTAT currents, measured in the previous
+   analysis, after a reset and a new analysis had made another plot the
+   current one, so the vectors were not found.
+:Fix: The PTAT part is kept in a control variable before the reset.
