@@ -299,20 +299,30 @@ cover that does not exist yet is marked "not built yet".
        bits, the PTAT code corrects an error that the CTAT part never
        carried, which would put up to 6 % of error into isnkz.
      - Breaks isnkz's own rows.
-     - Rc gets a trim of its own, set from isnkz after the PTAT code.
-     - Not built yet.
+     - Rc gets a trim of its own, four bits tz0 to tz3 that short its
+       segments of 1, 2, 4 and 8 units, set from isnkz at the chosen PTAT
+       code by the fixed law Rc = r_u (60 - tz), after the PTAT code.
+     - Rows isnkz_trimmed and isnkz_drift at three corners, and their
+       mismatch rows over 20 samples at each, all after both trims; the
+       trim test of a sample whose code-16 mean of 0.911 uA gives PTAT
+       code 22.
    * - Rc of about 1 MOhm in rppd units 2 um wide takes about 26,000 um2,
        twice the drawn core.
      - Breaks the macro's area budget.
-     - Rc in narrower units, or a smaller Rc at a higher current copied
-       down, in a block under 5,000 um2.
-     - Not built yet.
+     - Rc in 60 rppd units 0.5 um wide and 36 um long, in one row with a
+       shorted dummy at each end. dartrim_ztc takes 83.1 by 59.6 um
+       (4,953 um2), and the macro grows to 143 by 188.3 um (26,927 um2).
+     - The block's area in the report of its own configuration, the
+       macro's LEF, and the CI time in the README.
    * - The copy of M1 that forces Q1's node across Rc matches M1's VGS
        only at 27 C, since M1's current is PTAT and the copy's CTAT.
      - Breaks isnkz's drift row and the model's agreement on it.
      - The VGS difference is part of isnkz's equation, in the sizing and
-       in the model.
-     - Not built yet.
+       in the model. The PTAT share of 2.85/8 was sized with it, and the
+       model fits M1's VGS against current and temperature from the M1/M2
+       pair's block run.
+     - Rows isnkz_drift and isnkz_drift_mismatch, and row model_isnkz at
+       27 C, -40 C and 125 C at three corners.
    * - The plan claimed at least 4.1 sigma of centring margin at every
        corner. The 1000-sample yield record gives 3.8 sigma at fast_hot (to
        code 2), and the 20-sample transistor run's sigma gives 3.5.
