@@ -14,6 +14,22 @@ COLD, HOT = -40, 125
 TAP_NAMES = ("re", "t16", "t8", "t4", "t2", "t1")
 AMMETERS = ("vmsnk0", "vmsnk1", "vmsrc0", "vmsrc1")
 
+# the zero-TC sink: rc's taps, the sum's bench currents, m1's currents and temperatures, and the
+# temperatures and tz code of the comparison with the transistors
+RC_FORCED = 0.64e-6
+RC_TAPS = ("rz", "t8", "t4", "t2", "t1")
+CTAT_FORCED = 0.64e-6
+SINK_FORCED = 0.64e-6
+GATE_SWEEP = (0.4e-6, 1.4e-6, 0.1e-6)
+# currents added to q1's diodes at 1 uA in m1, which move m1's source by -45 to +60 mV
+LIFT_SWEEPS = {"lower": (-0.9e-6, 0.0, 0.1e-6), "upper": (0.0, 9e-6, 1e-6)}
+GATE_TEMPS = tuple(range(COLD, HOT + 1, 15))
+SINK_TEMPS = (27, COLD, HOT)
+SINK_CODE = 7
+# the ctat mirror runs first, since with no current in it its diode floats and the operating point is slow
+SUM_SETTINGS = {"sum_ctat": (CTAT_FORCED, 0), "sum_sink": (0, SINK_FORCED), "sum": (0, 0)}
+SUPPLY_SETTINGS = ("sum_ctat",)
+
 # blocks fitted up to 10 kHz, below the whole loop's roll-off near 20 kHz
 BLOCK_SWEEP = "dec 4 0.1 10k"
 WHOLE_SWEEP = "dec 1 10 10k"
@@ -42,6 +58,8 @@ CIRCUITS = {
         ["drive.spice", "loads.spice", "fixture_mirror_noise.spice", "noise_outputs.spice"],
         RECORD_CODE,
     ),
+    "sum": ("zero-TC sink's sum and mirrors", ["drive.spice", "loads.spice", "fixture_sink.spice"], RECORD_CODE),
+    "gate": ("m1 over its own diodes", ["drive.spice", "fixture_gate.spice"], RECORD_CODE),
     "whole": ("the whole ip", ["whole.spice", "noise_outputs.spice"], RECORD_CODE),
 }
 
@@ -56,15 +74,19 @@ def noise(session, folder, name, output, source, sweep=BLOCK_SWEEP):
     )
 
 
-def measure(session, folder):
+def measure(session, folder, temp):
     taps = " ".join(f"v(xcore.{name})" for name in TAP_NAMES)
+    rc_taps = " ".join(f"v(xrc.{name})" for name in RC_TAPS)
     outputs = " ".join(f"i({name})" for name in AMMETERS)
     low, high, step = SUPPLY_SWEEP
 
+    # the ptat string and rc side by side, each at its lowest and highest code
     session.run("set wr_singlescale", "set wr_vecnames", f"source {folder / 'array.cir'}")
-    for code, columns in ((0, f"v(xcore.q1) v(xcore.q2) {taps}"), (model.HIGHEST_CODE, taps)):
+    for code, z_code, columns in ((0, 0, f"v(xcore.q1) v(xcore.q2) {taps} v(xrc.rz)"),
+                                  (model.HIGHEST_CODE, model.HIGHEST_Z_CODE, f"{taps} {rc_taps}")):
         session.run(
             f"alterparam code = {code}",
+            f"alterparam zcode = {z_code}",
             "reset",
             f"dc temp {COLD} {HOT} 1",
             f"wrdata {folder / f'array{code}.txt'} {columns}",
@@ -76,6 +98,12 @@ def measure(session, folder):
         (drop,) = session.values("string", "v(xcore.re)")
         string[code] = drop / FORCED
     (base,) = session.values("base", "v(xcore.q1)")
+
+    rc = {}
+    for z_code in [0] + [2**bit for bit in range(model.Z_BITS)]:
+        session.run(f"alterparam zcode = {z_code}", "reset", "op")
+        (drop,) = session.values("rc", "v(xrc.rz)")
+        rc[z_code] = drop / RC_FORCED
 
     # each diode stack and the whole string at code 0, every switch open
     session.run("alterparam code = 0", "reset", "alter @iq1[acmag] = 1")
@@ -109,6 +137,33 @@ def measure(session, folder):
     for name in NOISE_OUTPUTS:
         noise(session, folder, name, f"v(noise_{name})", "imirror")
 
+    # the sink's sum over temperature with each bench current alone, and over the supply
+    session.run(f"source {folder / 'sum.cir'}", "op")
+    cascode, pcascode = session.values("cascodes", "v(vbnc)", "v(vbpc)")
+    for name, (ctat, sink) in SUM_SETTINGS.items():
+        session.run(
+            f"alter isumctat = {ctat}",
+            f"alter isumsink = {sink}",
+            f"dc temp {COLD} {HOT} 5",
+            f"wrdata {folder / f'{name}.txt'} i(vmsnkz)",
+        )
+        if name in SUPPLY_SETTINGS:
+            session.run(f"dc vsupply {low} {high} {step}", f"wrdata {folder / f'{name}_supply.txt'} i(vmsnkz)")
+
+    # m1's vgs at each temperature over its current, and over its source voltage at 1 uA, since
+    # mc's source sits up to 50 mV away from q1's
+    session.run(f"source {folder / 'gate.cir'}", f"alter vgatecascode = {cascode}",
+                f"alter vgatepcascode = {pcascode}")
+    first, last, increment = GATE_SWEEP
+    for index, gate_temp in enumerate(GATE_TEMPS):
+        session.run(f"option temp = {gate_temp}", f"dc igate {first} {last} {increment}",
+                    f"wrdata {folder / f'gate{index}.txt'} v(gate_vbn) v(xgate.q1)", f"alter igate = {FORCED}")
+        for name, (low_lift, high_lift, lift_step) in LIFT_SWEEPS.items():
+            session.run(f"dc igatelift {low_lift} {high_lift} {lift_step}",
+                        f"wrdata {folder / f'lift{index}_{name}.txt'} v(gate_vbn) v(xgate.q1)")
+        session.run("alter igatelift = 0")
+    session.run(f"option temp = {temp}")
+
     # the transistors trimmed as in production: code 16, the law's code, then that code
     session.run(f"source {folder / 'whole.cir'}", "op")
     record = dict(zip(model.OUTPUTS, session.values("record", *[f"i({name})" for name in AMMETERS])))
@@ -122,7 +177,14 @@ def measure(session, folder):
     for name in NOISE_OUTPUTS:
         noise(session, folder, f"whole_{name}", f"v(noise_{name})", "vsupply", WHOLE_SWEEP)
 
-    return string, base, gate, copy, fixture, result.code, dict(zip(model.OUTPUTS, trimmed))
+    # isnkz of the transistors at the same code and the sink's fixed code
+    session.run(f"alterparam zcode = {SINK_CODE}", "reset")
+    sink = {}
+    for sink_temp in SINK_TEMPS:
+        session.run(f"dc temp {sink_temp} {sink_temp} 1")
+        (sink[sink_temp],) = session.values(f"isnkz{SINK_TEMPS.index(sink_temp)}", "i(vmsnkz)")
+
+    return string, rc, base, gate, copy, fixture, result.code, dict(zip(model.OUTPUTS, trimmed)), sink
 
 
 def read_table(path, columns):
@@ -192,8 +254,8 @@ def whole_noise(folder):
     return found
 
 
-def fit(folder, corner, temp, string, base, copy, fixture):
-    array0 = read_table(folder / "array0.txt", 2 + len(TAP_NAMES))
+def fit(folder, corner, temp, string, rc, base, copy, fixture):
+    array0 = read_table(folder / "array0.txt", 3 + len(TAP_NAMES))
     temps, q1, q2, re = array0[0], array0[1], array0[2], array0[3]
     dvbe = [base1 - base2 + emitter for base1, base2, emitter in zip(q1, q2, re)]
     nf, tnf = model.fit_emission(temps, dvbe)
@@ -203,10 +265,11 @@ def fit(folder, corner, temp, string, base, copy, fixture):
         temps, [value / FORCED / model.STRING_UNITS for value in re]
     )
 
-    array31 = read_table(folder / "array31.txt", len(TAP_NAMES))
+    array31 = read_table(folder / "array31.txt", len(TAP_NAMES) + len(RC_TAPS))
     temps31 = array31[0]
     switches = [
-        model.segment_switches(dict(zip(TAP_NAMES, row)), FORCED) for row in zip(*array31[1:])
+        model.segment_switches(dict(zip(TAP_NAMES, row)), FORCED)
+        for row in zip(*array31[1:1 + len(TAP_NAMES)])
     ]
     switch_tc1, switch_tc2 = model.fit_switches(temps31, [sum(row) for row in switches])
     nearest = min(range(len(temps31)), key=lambda index: abs(temps31[index] - model.REFERENCE_TEMP))
@@ -241,8 +304,77 @@ def fit(folder, corner, temp, string, base, copy, fixture):
         supply=supply,
         pair_source_v=FORCED / abs(pair_slope),
         noise=fit_block_noise(folder, temp, string[0], fixture),
+        sink=fit_sink(folder, temps, q1, array0[-1], temps31, array31[-len(RC_TAPS):], rc),
     )
     return parameters, mirror_error
+
+
+def fit_sink(folder, temps, q1, rz, temps15, taps15, rc):
+    vbe = model.fit_vbe(temps, q1)
+
+    # rc as the ptat string: its unit from tz = 0, its switches from the taps at tz = 15, each
+    # segment's weight from the codes with one bit set
+    unit_ohm, unit_tc1, unit_tc2 = model.fit_unit(temps, [value / RC_FORCED / model.RC_UNITS for value in rz])
+    switches = [
+        model.segment_switches(dict(zip(RC_TAPS, row)), RC_FORCED, model.Z_SEGMENTS) for row in zip(*taps15)
+    ]
+    switch_tc1, switch_tc2 = model.fit_switches(temps15, [sum(row) for row in switches])
+    nearest = min(range(len(temps15)), key=lambda index: abs(temps15[index] - model.REFERENCE_TEMP))
+    weights = model.fit_weights(rc, switches[nearest], rc[0] / model.RC_UNITS, model.Z_BITS)
+
+    # each gain over temperature, and its own supply slope
+    runs = {name: read_table(folder / f"{name}.txt", 1) for name in SUM_SETTINGS}
+    sum_temps = runs["sum"][0]
+    for name, (other, _) in runs.items():
+        if other != sum_temps:
+            raise BenchError(f"{name}.txt holds other temperatures than sum.txt")
+    ptat = runs["sum"][1]
+    sink = [(value - base) / SINK_FORCED for value, base in zip(runs["sum_sink"][1], ptat)]
+    ctat = [(value - base) / CTAT_FORCED / gain for value, base, gain in zip(runs["sum_ctat"][1], ptat, sink)]
+    copy = [value / FORCED / gain for value, gain in zip(ptat, sink)]
+
+    supplies, both = read_table(folder / "sum_ctat_supply.txt", 1)
+
+    return model.Sink(
+        vbe=vbe,
+        **fit_gate(folder),
+        rc_unit_ohm=unit_ohm,
+        rc_unit_tc1=unit_tc1,
+        rc_unit_tc2=unit_tc2,
+        rc_weights=weights,
+        rc_switch_ohm=switches[nearest],
+        rc_switch_tc1=switch_tc1,
+        rc_switch_tc2=switch_tc2,
+        sink_gain=model.fit_gain(sum_temps, sink),
+        ptat_gain=model.fit_gain(sum_temps, copy),
+        ctat_gain=model.fit_gain(sum_temps, ctat),
+        supply=model.fit_slope(supplies, both),
+    )
+
+
+def fit_gate(folder):
+    # the body term first, since m1's source moves with its current in the current sweep too
+    points, lifted = gate_points(folder)
+    body = model.fit_body(lifted)
+    sink = {"body": body}
+    flat = [(temp, current, gate - model.body_voltage(body, temp, lift)) for temp, current, gate, lift in points]
+    return sink | {"gate": model.fit_gate(flat)}
+
+
+def gate_points(folder):
+    # the source's lift is counted from q1's vbe at 1 uA in m1 and none added
+    points, body = [], []
+    for index, gate_temp in enumerate(GATE_TEMPS):
+        currents, gates, sources = read_table(folder / f"gate{index}.txt", 2)
+        at_forced = [source for current, source in zip(currents, sources) if abs(current / FORCED - 1) < 1e-6]
+        if len(at_forced) != 1:
+            raise BenchError(f"gate{index}.txt holds no point at {FORCED:g} A")
+        for name in LIFT_SWEEPS:
+            _, lifted, lifted_sources = read_table(folder / f"lift{index}_{name}.txt", 2)
+            body += [(gate_temp, source - at_forced[0], gate - source) for gate, source in zip(lifted, lifted_sources)]
+        points += [(gate_temp, current, gate - source, source - at_forced[0])
+                   for current, gate, source in zip(currents, gates, sources)]
+    return points, body
 
 
 def run():
@@ -260,16 +392,16 @@ def run():
         (folder / f"{name}.cir").write_text(circuit(title, header, netlist, includes, code))
 
     with Session(folder, "model") as session:
-        string, base, gate, copy, fixture, code, measured = measure(session, folder)
-    parameters, mirror_error = fit(folder, corner, temp, string, base, copy, fixture)
+        string, rc, base, gate, copy, fixture, code, measured, sink = measure(session, folder, temp)
+    parameters, mirror_error = fit(folder, corner, temp, string, rc, base, copy, fixture)
     parameters.save(folder / "model.json")
 
-    return parameters, mirror_error, code, measured, whole_noise(folder), temp, vdd
+    return parameters, mirror_error, code, measured, whole_noise(folder), temp, vdd, sink
 
 
 def main():
     try:
-        parameters, mirror_error, code, measured, transistor_noise, temp, vdd = run()
+        parameters, mirror_error, code, measured, transistor_noise, temp, vdd, sink = run()
     except (BenchError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -319,7 +451,43 @@ def main():
             errors.append(100 * abs(predicted - actual) / actual)
     for error in errors:
         print(f"noise_error_pct = {error:.3f}")
+
+    try:
+        print_sink(parameters, code, vdd, sink)
+    except ValueError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     return 0
+
+
+def print_sink(parameters, code, vdd, measured):
+    fitted = parameters.sink
+    print(f"vbe_q1_mv = {1e3 * fitted.vbe[0]:.3f}")
+    print(f"vbe_q1_tc_uv_per_k = {1e6 * fitted.vbe[1]:.2f}")
+    print(f"rc_unit_ohm = {fitted.rc_unit_ohm:.1f}")
+    print(f"rc_unit_tc1_ppm = {1e6 * fitted.rc_unit_tc1:.2f}")
+    for value in fitted.rc_switch_ohm:
+        print(f"rc_switch_ohm = {value:.2f}")
+    for bit, weight in enumerate(fitted.rc_weights):
+        print(f"rc_weight_ratio = {weight / 2**bit:.5f}")
+    print(f"sink_gain = {fitted.sink_gain[0]:.5f}")
+    print(f"ptat_copy_gain = {fitted.ptat_gain[0]:.5f}")
+    print(f"ctat_mirror_gain = {fitted.ctat_gain[0]:.5f}")
+    print(f"isnkz_supply_pct_per_v = {100 * fitted.supply:.4f}")
+
+    predicted = {}
+    for temp in SINK_TEMPS:
+        loop = model.loop_current(parameters, temp, code)
+        ctat = model.ctat_current(parameters, temp, code, SINK_CODE)
+        source = ctat * model.sink_resistance(parameters, SINK_CODE, temp)
+        difference = (model.gate_voltage(parameters, temp, loop, model.q1_vbe(parameters, temp, loop))
+                      - model.gate_voltage(parameters, temp, ctat, source, model.COPY_WIDTH))
+        predicted[temp] = model.sink_current(parameters, temp, vdd, code, SINK_CODE)
+        print(f"vgs_difference_mv = {1e3 * difference:.3f}")
+        print(f"isnkz_transistors_ua = {1e6 * measured[temp]:.5f}")
+        print(f"isnkz_model_ua = {1e6 * predicted[temp]:.5f}")
+    temp, error = model.worst_error(predicted, measured)
+    print(f"isnkz_error_pct = {100 * error:.4f}")
 
 
 if __name__ == "__main__":

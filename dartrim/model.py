@@ -80,6 +80,99 @@ def ctat_law_current(isnkz, ptat, code_from, code_to):
     ptat_part = PTAT_SHARE * ptat
     return ptat_part + (isnkz - ptat_part) * rc_units(code_from) / rc_units(code_to)
 
+# the sink's fitted terms: VBE of q1 at 1 uA and VGS of m1 as polynomials in (T - 27) and
+# ln(I / 1 uA), rc's unit, weights and switches as the ptat string's, and the sum's gains in
+# powers of (T - 27)
+SINK_CURRENT = 1e-6
+PAIR_WIDTH = 20.0
+COPY_WIDTH = 13.0
+Z_SEGMENTS = (("t1", None), ("t2", "t1"), ("t4", "t2"), ("t8", "t4"))
+VBE_DEGREE = 3
+GATE_DEGREES = (2, 3)
+BODY_DEGREES = (2, 2)
+GAIN_DEGREE = 2
+
+
+@dataclass(frozen=True)
+class Sink:
+    vbe: tuple
+    gate: tuple
+    body: tuple
+    rc_unit_ohm: float
+    rc_unit_tc1: float
+    rc_unit_tc2: float
+    rc_weights: tuple
+    rc_switch_ohm: tuple
+    rc_switch_tc1: float
+    rc_switch_tc2: float
+    sink_gain: tuple
+    ptat_gain: tuple
+    ctat_gain: tuple
+    supply: float
+
+    def __post_init__(self):
+        _check_sink(self)
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ValueError("sink parameters are not a table")
+        names = set(cls.__dataclass_fields__)
+        missing = sorted(names - set(data))
+        unknown = sorted(set(data) - names)
+        if missing:
+            raise ValueError("missing sink parameter " + ", ".join(missing))
+        if unknown:
+            raise ValueError("unknown sink parameter " + ", ".join(unknown))
+        values = dict(data)
+        for name in ("vbe", "rc_weights", "rc_switch_ohm", "sink_gain", "ptat_gain", "ctat_gain"):
+            if not isinstance(values[name], (list, tuple)):
+                raise ValueError(f"sink {name} is not a list")
+            values[name] = tuple(values[name])
+        for name in ("gate", "body"):
+            if not isinstance(values[name], (list, tuple)) or not all(
+                    isinstance(row, (list, tuple)) for row in values[name]):
+                raise ValueError(f"sink {name} is not a table of rows")
+            values[name] = tuple(tuple(row) for row in values[name])
+        return cls(**values)
+
+
+def _numbers(name, values, count):
+    if not isinstance(values, tuple) or len(values) != count:
+        raise ValueError(f"{name} must hold {count} values")
+    for value in values:
+        _number(name, value)
+
+
+def _check_sink(sink):
+    _numbers("vbe", sink.vbe, VBE_DEGREE + 1)
+    for name, (rows, columns), first in (("gate", GATE_DEGREES, 0), ("body", BODY_DEGREES, 1)):
+        table = getattr(sink, name)
+        if not isinstance(table, tuple) or len(table) != rows + 1 - first:
+            raise ValueError(f"{name} must hold {rows + 1 - first} rows")
+        for row in table:
+            _numbers(name, row, columns + 1)
+    for name in ("rc_unit_ohm", "rc_unit_tc1", "rc_unit_tc2", "rc_switch_tc1", "rc_switch_tc2", "supply"):
+        _number(name, getattr(sink, name))
+    _numbers("rc_weights", sink.rc_weights, Z_BITS)
+    _numbers("rc_switch_ohm", sink.rc_switch_ohm, Z_BITS)
+    for name in ("sink_gain", "ptat_gain", "ctat_gain"):
+        _numbers(name, getattr(sink, name), GAIN_DEGREE + 1)
+
+    # ranges that a real diode, string and mirror can have
+    if not 0.3 < sink.vbe[0] < 1.0:
+        raise ValueError(f"vbe of q1 at 27 C {sink.vbe[0]} V outside 0.3..1.0")
+    if not 0.3 < sink.gate[0][0] < 1.5:
+        raise ValueError(f"vgs of m1 at 27 C {sink.gate[0][0]} V outside 0.3..1.5")
+    if not 1e3 < sink.rc_unit_ohm < 1e5:
+        raise ValueError(f"rc unit resistance {sink.rc_unit_ohm} Ohm outside 1k..100k")
+    if not 0.1 < sink.ptat_gain[0] < 1:
+        raise ValueError(f"ptat copy gain {sink.ptat_gain[0]} outside 0.1..1")
+    for name in ("sink_gain", "ctat_gain"):
+        if not 0.5 < getattr(sink, name)[0] < 1.5:
+            raise ValueError(f"{name} {getattr(sink, name)[0]} outside 0.5..1.5")
+
+
 @dataclass(frozen=True)
 class Parameters:
     corner: str
@@ -97,6 +190,7 @@ class Parameters:
     supply: float
     pair_source_v: float
     noise: dict
+    sink: Sink
 
     def __post_init__(self):
         _check(self)
@@ -131,6 +225,8 @@ class Parameters:
             if not isinstance(values[name], (list, tuple)):
                 raise ValueError(f"{name} is not a list")
             values[name] = tuple(values[name])
+        if isinstance(values["sink"], dict):
+            values["sink"] = Sink.from_dict(values["sink"])
         if isinstance(values["noise"], dict):
             values["noise"] = {
                 group: dict(terms) if isinstance(terms, dict) else terms
@@ -173,6 +269,8 @@ def _check(parameters):
     if not 0 < parameters.pair_source_v < 0.5:
         raise ValueError(f"pair source voltage {parameters.pair_source_v} V outside 0..0.5")
     _check_noise(parameters.noise)
+    if not isinstance(parameters.sink, Sink):
+        raise ValueError("sink is not a set of sink parameters")
 
 
 def _check_noise(noise):
@@ -241,6 +339,125 @@ def mean_current(parameters, temp, vdd, code):
     return sum(current(parameters, name, temp, vdd, code) for name in OUTPUTS) / len(OUTPUTS)
 
 
+# the zero-TC sink
+
+def _power_series(coefficients, step):
+    return sum(value * step**power for power, value in enumerate(coefficients))
+
+
+# VBE(Q1, I) = VBE(T, 1 uA) + nf(T) VT ln(I / 1 uA)
+def q1_vbe(parameters, temp, current):
+    step = temp - REFERENCE_TEMP
+    diode = emission(parameters, temp) * thermal_voltage(temp)
+    return _power_series(parameters.sink.vbe, step) + diode * math.log(current / SINK_CURRENT)
+
+
+# VGS of a copy of m1 at m1's length, read from m1's own fit at the same current density, with its
+# source at q1's vbe at 1 uA and the body term for a source that lies elsewhere
+def gate_voltage(parameters, temp, current, source, width=PAIR_WIDTH):
+    density = math.log(current * PAIR_WIDTH / width / SINK_CURRENT)
+    step = temp - REFERENCE_TEMP
+    lift = source - _power_series(parameters.sink.vbe, step)
+    gate = sum(_power_series(row, step) * density**power for power, row in enumerate(parameters.sink.gate))
+    return gate + body_voltage(parameters.sink.body, temp, lift)
+
+
+def body_voltage(body, temp, lift):
+    step = temp - REFERENCE_TEMP
+    return sum(_power_series(row, step) * lift**power for power, row in enumerate(body, start=1))
+
+
+def sink_switch_resistance(parameters, bit, temp):
+    sink = parameters.sink
+    step = temp - REFERENCE_TEMP
+    return sink.rc_switch_ohm[bit] * (1 + sink.rc_switch_tc1 * step + sink.rc_switch_tc2 * step**2)
+
+
+def sink_unit_resistance(parameters, temp):
+    sink = parameters.sink
+    step = temp - REFERENCE_TEMP
+    return sink.rc_unit_ohm * (1 + sink.rc_unit_tc1 * step + sink.rc_unit_tc2 * step**2)
+
+
+# Rc(T, tz) = r_c(T) (60 - sum of the set bits' weights) + the closed switches
+def sink_resistance(parameters, z_code, temp):
+    bits = z_code_bits(z_code)
+    units = RC_UNITS - sum(weight for bit, weight in zip(bits, parameters.sink.rc_weights) if bit)
+    switches = sum(sink_switch_resistance(parameters, index, temp) for index, bit in enumerate(bits) if bit)
+    return sink_unit_resistance(parameters, temp) * units + switches
+
+
+@dataclass(frozen=True)
+class Deviation:
+    # relative errors of the loop current, of q1's branch against it, of rc and of the three
+    # mirrors, and voltage errors of q1's vbe, m1's vgs and mc's vgs; all zero in the nominal part
+    loop: float = 0.0
+    branch: float = 0.0
+    q1: float = 0.0
+    m1: float = 0.0
+    copy: float = 0.0
+    rc: float = 0.0
+    ptat: float = 0.0
+    ctat: float = 0.0
+    sink: float = 0.0
+
+
+NOMINAL = Deviation()
+
+
+# Ic = (VBE(Q1, I) + VGS(M1, I) - VGS(Mc, Ic)) / Rc(T, tz), with I the loop current in q1's branch
+# and mc's source at Ic Rc; Ic stands on both sides, and the fixed point converges since VGS(Mc)
+# moves by only a third of Ic Rc
+def ctat_current(parameters, temp, code, z_code, deviation=NOMINAL):
+    branch = loop_current(parameters, temp, code) * (1 + deviation.loop) * (1 + deviation.branch)
+    diode = q1_vbe(parameters, temp, branch) + deviation.q1
+    forced = diode + gate_voltage(parameters, temp, branch, diode) + deviation.m1
+    rc = sink_resistance(parameters, z_code, temp) * (1 + deviation.rc)
+
+    ctat = diode / rc
+    for _ in range(200):
+        copy = gate_voltage(parameters, temp, ctat, ctat * rc, COPY_WIDTH) + deviation.copy
+        following = (forced - copy) / rc
+        if following <= 0:
+            raise ValueError(f"no ctat current at {temp:g} C, tz code {z_code}")
+        if abs(following - ctat) < 1e-9 * ctat:
+            return following
+        ctat = following
+    raise ValueError(f"ctat current does not settle at {temp:g} C, tz code {z_code}")
+
+
+def _gain(coefficients, temp):
+    return _power_series(coefficients, temp - REFERENCE_TEMP)
+
+
+# isnkz(T, VDD, code, tz) = g_s(T) (g_p(T) I + g_c(T) Ic) (1 + s_z (VDD - 3.3 V))
+def sink_current(parameters, temp, vdd, code, z_code, deviation=NOMINAL):
+    sink = parameters.sink
+    loop = loop_current(parameters, temp, code) * (1 + deviation.loop)
+    ptat = _gain(sink.ptat_gain, temp) * loop * (1 + deviation.ptat)
+    ctat = _gain(sink.ctat_gain, temp) * ctat_current(parameters, temp, code, z_code, deviation) * (1 + deviation.ctat)
+    supply = 1 + sink.supply * (vdd - REFERENCE_VDD)
+    return _gain(sink.sink_gain, temp) * (ptat + ctat) * supply * (1 + deviation.sink)
+
+
+def worst_error(predicted, measured):
+    # the point where the model lies furthest from the transistors, relative to the transistors
+    if not isinstance(predicted, dict) or not isinstance(measured, dict) or not predicted:
+        raise ValueError("model and transistors must be given as tables")
+    if sorted(predicted) != sorted(measured):
+        raise ValueError("model and transistors name different points")
+    worst = None
+    for point in predicted:
+        _number(f"model at {point}", predicted[point])
+        _number(f"transistors at {point}", measured[point])
+        if measured[point] <= 0:
+            raise ValueError(f"transistors' current at {point} is not positive")
+        error = abs(predicted[point] - measured[point]) / measured[point]
+        if worst is None or error > worst[1]:
+            worst = (point, error)
+    return worst
+
+
 # fits from block simulations, each block driven by bench currents of its own
 
 def _series(temps, values, name):
@@ -290,22 +507,22 @@ def fit_switches(temps, sums):
 SEGMENTS = (("t1", None), ("t2", "t1"), ("t4", "t2"), ("t8", "t4"), ("t16", "t8"))
 
 
-def segment_switches(taps, current):
-    # at code 31 every segment is shorted, so the drop across its taps is its switch in
+def segment_switches(taps, current, segments=SEGMENTS):
+    # at the highest code every segment is shorted, so the drop across its taps is its switch in
     # parallel with the segment
     switches = []
-    for upper, lower in SEGMENTS:
+    for upper, lower in segments:
         drop = taps[upper] - (taps[lower] if lower else 0.0)
         switches.append(drop / current)
     return tuple(switches)
 
 
-def fit_weights(string, switches, unit):
+def fit_weights(string, switches, unit, bits=BITS):
     # string maps the codes 0 and 2^bit to the string's resistance; a set bit removes its
     # segment and adds its closed switch, so the weight in units is
     # (R(0) - R(2^bit) + switch) / r_u
     weights = []
-    for bit in range(BITS):
+    for bit in range(bits):
         if 0 not in string or 2**bit not in string:
             raise ValueError(f"string resistance at code {2**bit} or 0 missing")
         weights.append((string[0] - string[2**bit] + switches[bit]) / unit)
@@ -331,6 +548,94 @@ def fit_outputs(supplies, currents, reference):
         gains[name] = float(intercept) / reference
         slopes.append(float(slope) / float(intercept))
     return gains, sum(slopes) / len(slopes)
+
+
+def fit_vbe(temps, vbe):
+    temps, vbe = _series(temps, vbe, "vbe of q1")
+    return tuple(_polynomial(temps, vbe, VBE_DEGREE))
+
+
+def fit_gate(points):
+    # points of (temperature, current, vgs); least squares in powers of ln(I / 1 uA) and (T - 27)
+    import numpy
+
+    rows, columns = GATE_DEGREES
+    if len(points) < (rows + 1) * (columns + 1):
+        raise ValueError(f"vgs fit: {len(points)} points are too few")
+    for point in points:
+        if len(point) != 3:
+            raise ValueError(f"vgs fit: point {point!r} is not (temperature, current, vgs)")
+        for value in point:
+            _number("vgs fit", value)
+        if point[1] <= 0:
+            raise ValueError(f"vgs fit: current {point[1]} is not positive")
+    temps = sorted({point[0] for point in points})
+    currents = sorted({point[1] for point in points})
+    if len(temps) <= columns or temps[-1] - temps[0] < 50:
+        raise ValueError("vgs fit: too few temperatures or a span under 50 K")
+    if len(currents) <= rows or currents[-1] / currents[0] < 2:
+        raise ValueError("vgs fit: too few currents or a span under a factor of 2")
+
+    steps = numpy.array([point[0] for point in points]) - REFERENCE_TEMP
+    densities = numpy.log(numpy.array([point[1] for point in points]) / SINK_CURRENT)
+    matrix = numpy.vstack([densities**row * steps**column
+                           for row in range(rows + 1) for column in range(columns + 1)]).T
+    solution, *_ = numpy.linalg.lstsq(matrix, numpy.array([point[2] for point in points]), rcond=None)
+    return tuple(tuple(float(value) for value in solution[row * (columns + 1):(row + 1) * (columns + 1)])
+                 for row in range(rows + 1))
+
+
+def fit_body(points):
+    # points of (temperature, source lift, vgs) at 1 uA; vgs less its value at no lift, in powers
+    # of the lift and of (T - 27)
+    import numpy
+
+    rows, columns = BODY_DEGREES
+    at_zero = {}
+    for point in points:
+        if len(point) != 3:
+            raise ValueError(f"body fit: point {point!r} is not (temperature, lift, vgs)")
+        for value in point:
+            _number("body fit", value)
+        if abs(point[1]) < 1e-5:
+            at_zero[point[0]] = point[2]
+    temps = sorted({point[0] for point in points})
+    if len(temps) <= columns or temps[-1] - temps[0] < 50:
+        raise ValueError("body fit: too few temperatures or a span under 50 K")
+    missing = [temp for temp in temps if temp not in at_zero]
+    if missing:
+        raise ValueError(f"body fit: no point without lift at {missing[0]:g} C")
+    lifted = [point for point in points if abs(point[1]) >= 1e-5]
+    if len({point[1] for point in lifted}) < rows:
+        raise ValueError("body fit: too few source voltages")
+
+    steps = numpy.array([point[0] for point in lifted]) - REFERENCE_TEMP
+    lifts = numpy.array([point[1] for point in lifted])
+    matrix = numpy.vstack([lifts**row * steps**column
+                           for row in range(1, rows + 1) for column in range(columns + 1)]).T
+    values = numpy.array([point[2] - at_zero[point[0]] for point in lifted])
+    solution, *_ = numpy.linalg.lstsq(matrix, values, rcond=None)
+    return tuple(tuple(float(value) for value in solution[(row - 1) * (columns + 1):row * (columns + 1)])
+                 for row in range(1, rows + 1))
+
+
+def fit_gain(temps, gains):
+    temps, gains = _series(temps, gains, "gain")
+    return tuple(_polynomial(temps, gains, GAIN_DEGREE))
+
+
+def fit_slope(supplies, values):
+    # relative slope at 3.3 V
+    import numpy
+
+    if len(supplies) != len(values) or len(supplies) < 3:
+        raise ValueError("supply sweep incomplete")
+    for value in list(supplies) + list(values):
+        _number("supply sweep", value)
+    slope, intercept = numpy.polyfit(numpy.array(supplies) - REFERENCE_VDD, values, 1)
+    if intercept == 0:
+        raise ValueError("supply sweep holds no current at 3.3 V")
+    return float(slope) / float(intercept)
 
 
 # output current noise

@@ -4,18 +4,25 @@ from dataclasses import dataclass
 from dartrim.model import (
     BITS,
     FIXED_UNITS,
+    MIDDLE_Z_CODE,
     OUTPUTS,
+    RC_UNITS,
     REFERENCE_TEMP,
     STRING_UNITS,
+    Z_BITS,
+    Deviation,
     Parameters,
     binary_units,
     code_bits,
+    ctat_law_code,
     delta_vbe,
     emission,
     mean_current,
     resistance,
+    sink_current,
     thermal_voltage,
     unit_resistance,
+    z_code_bits,
 )
 from dartrim.trim import RECORD_CODE, TARGET
 
@@ -269,3 +276,115 @@ def worst_output(sigmas):
         if sigmas[name] > sigmas[worst]:
             worst = name
     return worst, sigmas[worst]
+
+
+# the zero-TC sink's own sources: rc's units (rppd 0.5 um by 36 um), mc's threshold against m1's,
+# the ctat mirror mpz/mpz2, the ptat copy mpp against m4 and the sink mirror mnr/mn of
+# cells/dartrim_ztc.spice; the loop's sources act through the loop current and through q1's vbe
+# and m1's vgs, which mc copies onto rc
+COPY = Device(13, 20, pmos=False)
+PTAT_COPY = Device(2.85, 20, pmos=True)
+RC_WIDTH = 0.506  # um
+RC_LENGTH = 36.0  # um
+RC_END_OHM = 70.0
+RC_FIXED_UNITS = RC_UNITS - (2**Z_BITS - 1)
+
+SINK_GROUPS = {
+    "copy": ("mc",),
+    "ctat_mirror": ("mpz", "mpz2"),
+    "ptat_copy": ("mpp",),
+    "sink_mirror": ("mnrz", "mnz"),
+    "rc": tuple(f"rc{unit + 1}" for unit in range(RC_UNITS)),
+}
+
+
+def sink_sources():
+    return sum(SINK_GROUPS.values(), ())
+
+
+# rc units left at this tz code: the fixed forty-five, then the segments of 8, 4, 2 and 1 units
+def active_rc_units(z_code):
+    bits = z_code_bits(z_code)
+    units = list(range(RC_FIXED_UNITS))
+    start = RC_FIXED_UNITS
+    for bit in reversed(range(Z_BITS)):
+        size = 2**bit
+        if not bits[bit]:
+            units += range(start, start + size)
+        start += size
+    return units
+
+
+def rc_unit_sigma(parameters):
+    sheet = RPPD_SHEET / math.sqrt(RC_WIDTH * RC_LENGTH)
+    width = RPPD_WIDTH / math.sqrt(RC_LENGTH) / RC_WIDTH
+    length = RPPD_LENGTH / math.sqrt(RC_WIDTH) / RC_LENGTH
+    unit = parameters.sink.rc_unit_ohm
+    return (unit - 2 * RC_END_OHM) / unit * math.sqrt(sheet**2 + width**2 + length**2)
+
+
+# the sink's errors for normal draws of every source (names of sources() and sink_sources(), absent
+# ones at zero): the loop's share at this ptat code from the table, the rest from each device
+def deviation(parameters, code, z_code, normals, operating=None):
+    operating = _checked(parameters, code, operating)
+    z_code_bits(z_code)
+    unknown = sorted(set(normals) - set(sources()) - set(sink_sources()))
+    if unknown:
+        raise ValueError("unknown source " + ", ".join(unknown))
+
+    def drawn(name):
+        value = normals.get(name, 0.0)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"draw of {name} {value!r} is not a finite number")
+        return value
+
+    table = contributions(parameters, code, operating)
+    mirror = MIRROR.current_sigma(operating.mirror)
+    active = active_rc_units(z_code)
+    q1, _ = npn_sigma(parameters)
+    return Deviation(
+        loop=sum(table[name]["loop"] * drawn(name) for name in sources()),
+        branch=mirror * (drawn("m3") - drawn("m4")),
+        q1=-q1 * drawn("q1"),
+        m1=PAIR.voltage_sigma(operating.pair) * drawn("m1"),
+        copy=COPY.voltage_sigma(operating.pair) * drawn("mc"),
+        rc=rc_unit_sigma(parameters) * sum(drawn(f"rc{unit + 1}") for unit in active) / len(active),
+        ptat=PTAT_COPY.current_sigma(operating.mirror) * drawn("mpp") - mirror * drawn("m4"),
+        ctat=mirror * (drawn("mpz2") - drawn("mpz")),
+        sink=SINK.current_sigma(operating.sink) * (drawn("mnz") - drawn("mnrz")),
+    )
+
+
+@dataclass(frozen=True)
+class SinkSpread:
+    corner: str
+    code: int
+    z_code: int
+    current: float
+    sigma: float
+    groups: dict
+    centre_code: float
+    centre_sigma: float
+
+
+# one sigma of each source moves isnkz at 27 C by a share found on the model itself, and the
+# centring of tz follows through the fixed law
+def sink_spread(parameters, vdd, code=RECORD_CODE, z_code=MIDDLE_Z_CODE, operating=None):
+    operating = _checked(parameters, code, operating)
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 1 < vdd < 5:
+        raise ValueError(f"supply {vdd!r} V outside 1..5")
+    nominal = sink_current(parameters, REFERENCE_TEMP, vdd, code, z_code)
+    ptat = 1e6 * mean_current(parameters, REFERENCE_TEMP, vdd, code)
+    centre = ctat_law_code(1e6 * nominal, ptat)
+
+    shares = {}
+    for name in sources() + sink_sources():
+        moved = sink_current(parameters, REFERENCE_TEMP, vdd, code, z_code,
+                             deviation(parameters, code, z_code, {name: 1.0}, operating))
+        shares[name] = moved / nominal - 1
+
+    groups = {group: math.sqrt(sum(shares[name] ** 2 for name in names))
+              for group, names in (GROUPS | SINK_GROUPS).items()}
+    sigma = math.sqrt(sum(value**2 for value in shares.values()))
+    step = abs(ctat_law_code(1e6 * nominal * (1 + sigma), ptat) - centre)
+    return SinkSpread(parameters.corner, code, z_code, nominal, sigma, groups, centre, step)

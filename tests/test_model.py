@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import asdict
 
 import pytest
 
@@ -154,7 +155,7 @@ def test_garbled_parameter_set_fails(change):
 
 
 def test_missing_parameter_fails(tmp_path):
-    data = json.loads(json.dumps(parameters().__dict__, default=list))
+    data = json.loads(json.dumps(asdict(parameters())))
     del data["tnf"]
     path = tmp_path / "model.json"
     path.write_text(json.dumps(data))
@@ -487,3 +488,262 @@ def test_load_at_another_corner_fails(tmp_path):
     assert model.Parameters.load(path, "slow_cold").corner == "slow_cold"
     with pytest.raises(ValueError, match="slow_cold"):
         model.Parameters.load(path, "tt")
+
+
+# the zero-TC sink
+
+from parameter_sets import ideal_sink  # noqa: E402
+
+VBE = 0.62
+CTAT = 0.64e-6
+
+
+def with_sink(**changes):
+    return parameters(nf=emission_for(54.8e-3), sink=ideal_sink(**changes))
+
+
+def test_sink_known_answer_without_gate_terms():
+    # no density or body term and 1 uA in the loop at code 0: Ic = VBE / Rc, 0.62 V across 53 units
+    # of 0.62 V / 0.64 uA / 53
+    known = with_sink()
+    loop = model.loop_current(known, 27, 0)
+
+    assert model.ctat_current(known, 27, 0, 7) == pytest.approx(CTAT, rel=1e-9)
+    assert model.sink_current(known, 27, 3.3, 0, 7) == pytest.approx(model.PTAT_SHARE * loop + CTAT, rel=1e-9)
+
+
+def test_sink_code_shortens_rc():
+    known = with_sink()
+
+    assert model.ctat_current(known, 27, 0, 8) == pytest.approx(CTAT * 53 / 52, rel=1e-9)
+    assert model.ctat_current(known, 27, 0, 0) == pytest.approx(CTAT * 53 / 60, rel=1e-9)
+    assert model.ctat_current(known, 27, 0, 15) > model.ctat_current(known, 27, 0, 14)
+
+
+def test_gate_difference_follows_the_densities():
+    # a slope s per e-fold of current: Ic Rc = VBE + s ln(I / (Ic 20 / 13)); a copy taken as wide
+    # as m1 would lose the 20/13
+    slope = 0.04
+    known = with_sink(gate=((0.9, 0.0, 0.0, 0.0), (slope, 0.0, 0.0, 0.0), (0.0,) * 4))
+    loop = model.loop_current(known, 27, 0)
+    rc = model.sink_resistance(known, 7, 27)
+
+    ctat = model.ctat_current(known, 27, 0, 7)
+
+    assert ctat * rc == pytest.approx(VBE + slope * math.log(loop * 13 / (20 * ctat)), rel=1e-9)
+    wide = ctat * rc - slope * math.log(loop / ctat) - VBE
+    assert abs(wide) > 0.01
+
+
+def test_body_term_lifts_the_copy_by_its_source():
+    # k per volt of source above q1's vbe at 1 uA; m1's source sits nf VT ln(I / 1 uA) above it
+    lift = 0.25
+    known = with_sink(body=((lift, 0.0, 0.0), (0.0,) * 3))
+    loop = model.loop_current(known, 27, 0)
+    rc = model.sink_resistance(known, 7, 27)
+    diode = model.q1_vbe(known, 27, loop)
+
+    ctat = model.ctat_current(known, 27, 0, 7)
+
+    forced = diode + 0.9 + lift * (diode - VBE)
+    copy = 0.9 + lift * (ctat * rc - VBE)
+    assert ctat * rc == pytest.approx(forced - copy, rel=1e-9)
+
+
+def test_q1_vbe_carries_its_current():
+    known = with_sink()
+    diode = model.emission(known, 27) * model.thermal_voltage(27)
+
+    assert model.q1_vbe(known, 27, 1e-6) == pytest.approx(VBE, rel=1e-12)
+    assert model.q1_vbe(known, 27, 2e-6) - model.q1_vbe(known, 27, 1e-6) == pytest.approx(diode * math.log(2))
+    assert model.q1_vbe(known, 125, 1e-6) == pytest.approx(VBE - 1.6e-3 * 98)
+
+
+def test_sink_gains_and_supply():
+    known = with_sink(sink_gain=(1.01, 0.0, 0.0), supply=0.01)
+    plain = with_sink()
+
+    assert model.sink_current(known, 27, 3.3, 0, 7) == pytest.approx(
+        1.01 * model.sink_current(plain, 27, 3.3, 0, 7), rel=1e-9)
+    assert model.sink_current(known, 27, 3.6, 0, 7) == pytest.approx(
+        1.003 * model.sink_current(known, 27, 3.3, 0, 7), rel=1e-9)
+
+
+def test_swapped_rc_weights_move_rc():
+    honest = with_sink(rc_unit_ohm=18e3)
+    swapped = with_sink(rc_unit_ohm=18e3, rc_weights=(1.0, 2.0, 8.0, 4.0))
+
+    assert model.sink_resistance(swapped, 4, 27) == pytest.approx(model.sink_resistance(honest, 8, 27))
+    assert model.sink_resistance(swapped, 12, 27) == pytest.approx(model.sink_resistance(honest, 12, 27))
+
+
+def test_fit_rc_weights_sees_the_planted_swap():
+    # bits 3 and 2 gating each other's switch: the weights come out 0.5 and 2 of binary
+    unit = 18.4e3
+    switch = 470.0
+    switches = (switch,) * model.Z_BITS
+
+    def rc(order):
+        values = {0: 60 * unit}
+        for bit in range(model.Z_BITS):
+            values[2**bit] = 60 * unit - order[bit] * unit + switch
+        return values
+
+    honest = model.fit_weights(rc((1, 2, 4, 8)), switches, unit, model.Z_BITS)
+    swapped = model.fit_weights(rc((1, 2, 8, 4)), switches, unit, model.Z_BITS)
+
+    assert honest == pytest.approx((1, 2, 4, 8))
+    assert swapped[3] / 8 == pytest.approx(0.5)
+    assert swapped[2] / 4 == pytest.approx(2.0)
+
+
+def test_rc_switches_from_taps():
+    taps = {"t1": 0.3e-3, "t2": 0.6e-3, "t4": 0.9e-3, "t8": 1.2e-3, "rz": 0.5}
+
+    switches = model.segment_switches(taps, 0.6e-6, model.Z_SEGMENTS)
+
+    assert switches == pytest.approx((500.0, 500.0, 500.0, 500.0))
+
+
+def test_fit_vbe_known_answer_in_both_orders():
+    temps = list(range(-40, 126, 5))
+    vbe = [0.62 - 1.6e-3 * (temp - 27) + 2e-7 * (temp - 27) ** 2 for temp in temps]
+
+    forward = model.fit_vbe(temps, vbe)
+    backward = model.fit_vbe(temps[::-1], vbe[::-1])
+
+    assert forward[:3] == pytest.approx((0.62, -1.6e-3, 2e-7), rel=1e-6, abs=1e-12)
+    assert backward == pytest.approx(forward, rel=1e-9, abs=1e-15)
+
+
+def gate_grid(slope=0.035, curve=0.002):
+    temps = range(-40, 126, 15)
+    currents = [0.4e-6 + 0.1e-6 * step for step in range(11)]
+    return [(temp, current, 0.9 - 1.2e-3 * (temp - 27) + slope * (1 + 3e-3 * (temp - 27)) * math.log(current / 1e-6)
+             + curve * math.log(current / 1e-6) ** 2)
+            for temp in temps for current in currents]
+
+
+def test_fit_gate_known_answer_in_both_orders():
+    points = gate_grid()
+
+    forward = model.fit_gate(points)
+    backward = model.fit_gate(points[::-1])
+
+    assert forward[0][:2] == pytest.approx((0.9, -1.2e-3), rel=1e-6)
+    assert forward[1][:2] == pytest.approx((0.035, 0.035 * 3e-3), rel=1e-6)
+    assert forward[2][0] == pytest.approx(0.002, rel=1e-6)
+    assert sum(backward, ()) == pytest.approx(sum(forward, ()), rel=1e-9, abs=1e-12)
+
+
+def test_fit_body_known_answer():
+    points = [(temp, lift, 0.8 + 0.28 * (1 - 1e-3 * (temp - 27)) * lift - 0.05 * lift**2)
+              for temp in range(-40, 126, 15) for lift in [step * 0.01 for step in range(-8, 9)]]
+
+    body = model.fit_body(points)
+
+    assert body[0][:2] == pytest.approx((0.28, -0.28e-3), rel=1e-6)
+    assert body[1][0] == pytest.approx(-0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda points: points[:5],
+        lambda points: [point for point in points if point[0] < 0],
+        lambda points: [point for point in points if point[1] < 0.6e-6],
+        lambda points: points[:-1] + [(125, -1e-6, 0.8)],
+        lambda points: points[:-1] + [(125, 1e-6, float("nan"))],
+        lambda points: points[:-1] + [(125, 1e-6)],
+    ],
+)
+def test_fit_gate_garbled_points_fail(garble):
+    with pytest.raises(ValueError):
+        model.fit_gate(garble(gate_grid()))
+
+
+def test_fit_body_without_a_point_at_q1_fails():
+    points = [(temp, lift, 0.8 + 0.28 * lift) for temp in range(-40, 126, 15) for lift in (-0.02, 0.02)]
+
+    with pytest.raises(ValueError, match="without lift"):
+        model.fit_body(points)
+
+
+def test_fit_gain_and_slope():
+    temps = [-40, 0, 27, 80, 125]
+    assert model.fit_gain(temps, [0.36 * (1 - 1e-5 * (temp - 27)) for temp in temps]) == pytest.approx(
+        (0.36, -3.6e-6, 0.0), abs=1e-12)
+    supplies = [2.7, 3.0, 3.3, 3.6]
+    assert model.fit_slope(supplies, [1e-6 * (1 + 0.001 * (vdd - 3.3)) for vdd in supplies]) == pytest.approx(0.001)
+    with pytest.raises(ValueError):
+        model.fit_slope(supplies[:2], [1e-6, 1e-6])
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_worst_error_in_any_order(order):
+    temps = [27, -40, 125]
+    predicted = {27: 1.001e-6, -40: 0.990e-6, 125: 1.012e-6}
+    measured = {27: 1.000e-6, -40: 1.000e-6, 125: 1.000e-6}
+    shuffled = {temps[index]: predicted[temps[index]] for index in order}
+
+    assert model.worst_error(shuffled, measured) == (125, pytest.approx(0.012))
+
+
+def test_worst_error_picks_the_larger_of_two_signs():
+    assert model.worst_error({1: 0.98, 2: 1.01}, {1: 1.0, 2: 1.0}) == (1, pytest.approx(0.02))
+    assert model.worst_error({1: 1.01, 2: 0.98}, {1: 1.0, 2: 1.0}) == (2, pytest.approx(0.02))
+
+
+@pytest.mark.parametrize(
+    "predicted, measured",
+    [
+        ({27: 1e-6}, {27: 1e-6, 125: 1e-6}),
+        ({27: 1e-6}, {27: 0.0}),
+        ({27: float("nan")}, {27: 1e-6}),
+        ({27: "1e-6"}, {27: 1e-6}),
+        ({}, {}),
+    ],
+)
+def test_worst_error_garbled_fails(predicted, measured):
+    with pytest.raises(ValueError):
+        model.worst_error(predicted, measured)
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        {"vbe": (0.62, -1.6e-3, 0.0)},
+        {"vbe": (6.2, -1.6e-3, 0.0, 0.0)},
+        {"gate": ((0.9, 0.0, 0.0, 0.0), (0.0,) * 4)},
+        {"body": ((0.0,) * 3, (0.0, float("nan"), 0.0))},
+        {"rc_unit_ohm": 18.4},
+        {"rc_weights": (1.0, 2.0, 4.0)},
+        {"ptat_gain": (3.56, 0.0, 0.0)},
+        {"ctat_gain": (1.0, 0.0)},
+        {"supply": "0"},
+    ],
+)
+def test_garbled_sink_fails(change):
+    with pytest.raises((ValueError, TypeError)):
+        ideal_sink(**change)
+
+
+def test_sink_survives_save_and_load(tmp_path):
+    original = with_sink(body=((0.28, -1e-4, 0.0), (0.01, 0.0, 0.0)), rc_switch_ohm=(460.0, 470.0, 471.0, 472.0))
+    path = tmp_path / "model.json"
+
+    original.save(path)
+    loaded = model.Parameters.load(path)
+
+    assert loaded == original
+    assert model.sink_current(loaded, -40, 3.3, 0, 7) == model.sink_current(original, -40, 3.3, 0, 7)
+
+
+def test_missing_sink_parameter_fails(tmp_path):
+    data = json.loads(json.dumps(asdict(with_sink())))
+    del data["sink"]["body"]
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+
+    with pytest.raises(ValueError, match="body"):
+        model.Parameters.load(path)
