@@ -14,8 +14,22 @@ from runs import ROOT, configuration, figures, netlists, table, tool_versions
 
 sys.path.insert(0, str(ROOT))
 
-from dartrim.model import HIGHEST_CODE, LOWEST_CODE, OUTPUTS, REFERENCE_TEMP, Parameters, current, mean_current
-from dartrim.spread import contributions, sources, spread
+from dartrim.model import (
+    HIGHEST_CODE,
+    HIGHEST_Z_CODE,
+    LOWEST_CODE,
+    LOWEST_Z_CODE,
+    MIDDLE_Z_CODE,
+    OUTPUTS,
+    REFERENCE_TEMP,
+    Parameters,
+    ctat_law_code,
+    current,
+    mean_current,
+    sink_current,
+)
+from dartrim.spread import SINK_GROUPS, contributions, sink_sources, sink_spread, sources, spread
+from dartrim.spread import deviation as sink_deviation
 from dartrim.trim import (
     RECORD_CODE,
     TARGET,
@@ -28,6 +42,7 @@ from dartrim.trim import (
 )
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+GROUPS_SHOWN = ("npn", "pair", "mirror", "string")
 SAMPLES = 1000
 SEED = 1
 STRETCH = 0.02
@@ -40,6 +55,13 @@ FIGURE = ROOT / "doc" / "yield.png"
 MODEL_COMMAND = "signoff sim -j 3 signoff/dartrim.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/records/model"
 SPREAD_COMMAND = "signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot --out build/records/spread"
 CODES = range(LOWEST_CODE, HIGHEST_CODE + 1)
+
+# isnkz after both trims: its own rows at 27 C and over temperature
+SINK_LOW = 0.95
+SINK_HIGH = 1.05
+DRIFT_LIMIT = 0.02
+DRIFT_STRETCH = 0.01
+SINK_TEMPS = tuple(sorted(set(range(-40, 126, 15)) | {int(REFERENCE_TEMP), 125}))
 
 
 class RecordError(RuntimeError):
@@ -124,12 +146,35 @@ def run_spread(folder, corner):
 
 
 @dataclass(frozen=True)
+class SinkPart:
+    computed: float
+    code: int
+    current: float
+    drift: float
+
+
+@dataclass(frozen=True)
 class Part:
     computed: float
     code: int | None
     verified: bool
     trimmed: tuple | None
     centre: float
+    sink: SinkPart | None = None
+
+
+# the ctat code from the fixed law on isnkz at the ptat code and tz = 8, rounded and held to 0..15,
+# then isnkz at 27 C and its drift, (max - min) / I(27 C) over -40 to 125 C, at that code
+def sink_part(parameters, vdd, code, ptat, draws):
+    middle = sink_deviation(parameters, code, MIDDLE_Z_CODE, draws)
+    measured = 1e6 * sink_current(parameters, REFERENCE_TEMP, vdd, code, MIDDLE_Z_CODE, middle)
+    computed = ctat_law_code(measured, ptat)
+    z_code = min(max(round(computed), LOWEST_Z_CODE), HIGHEST_Z_CODE)
+
+    chosen = sink_deviation(parameters, code, z_code, draws)
+    currents = {temp: 1e6 * sink_current(parameters, temp, vdd, code, z_code, chosen) for temp in SINK_TEMPS}
+    reference = currents[int(REFERENCE_TEMP)]
+    return SinkPart(computed, z_code, reference, (max(currents.values()) - min(currents.values())) / reference)
 
 
 # every code's four currents for each sample, in uA: the model at 27 C times the sample's deviations
@@ -144,8 +189,10 @@ def sample_currents(parameters, vdd, normals):
     return np.stack(table)
 
 
-def sweep(parameters, vdd, normals):
+def sweep(parameters, vdd, normals, sink_normals=None):
     currents = sample_currents(parameters, vdd, normals)
+    names = sources()
+    own = sink_sources()
     parts = []
     for sample in range(normals.shape[0]):
         at_code = currents[:, sample, :]
@@ -158,8 +205,40 @@ def sweep(parameters, vdd, normals):
             continue
         trimmed = dict(zip(OUTPUTS, at_code[result.code]))
         passed, _, _ = verify(trimmed)
-        parts.append(Part(result.computed, result.code, passed, tuple(trimmed[name] for name in OUTPUTS), centre))
+        sink = None
+        if sink_normals is not None:
+            draws = dict(zip(names, normals[sample])) | dict(zip(own, sink_normals[sample]))
+            ptat = float(np.mean([trimmed[name] for name in OUTPUTS]))
+            sink = sink_part(parameters, vdd, result.code, ptat, draws)
+        parts.append(Part(result.computed, result.code, passed, tuple(trimmed[name] for name in OUTPUTS), centre, sink))
     return parts
+
+
+def sink_summary(parts):
+    sinks = [part.sink for part in parts if part.sink is not None]
+    count = len(parts)
+    currents = np.array([sink.current for sink in sinks])
+    drifts = np.array([sink.drift for sink in sinks])
+    codes = np.array([sink.code for sink in sinks])
+    computed = np.array([sink.computed for sink in sinks])
+    if not sinks:
+        raise RecordError("no part reached the sink's trim")
+    return {
+        "parts": count,
+        "within": float(np.sum((currents >= SINK_LOW) & (currents <= SINK_HIGH))) / count,
+        "tight": float(np.sum(np.abs(currents - TARGET) <= STRETCH * TARGET)) / count,
+        "worst": float(currents.flat[np.argmax(np.abs(currents - TARGET))]),
+        "drift_mean": float(drifts.mean()),
+        "drift_worst": float(drifts.max()),
+        "drift_within": float(np.sum(drifts < DRIFT_LIMIT)) / count,
+        "drift_tight": float(np.sum(drifts < DRIFT_STRETCH)) / count,
+        "code_mean": float(codes.mean()),
+        "code_sigma": deviation(codes),
+        "code_range": (int(codes.min()), int(codes.max())),
+        "centre_mean": float(computed.mean()),
+        "centre_sigma": deviation(computed),
+        "ends": int(np.sum((computed < LOWEST_Z_CODE - 0.5) | (computed > HIGHEST_Z_CODE + 0.5))),
+    }
 
 
 def summary(parts):
@@ -243,8 +322,16 @@ def write_doc(model_folder, spread_folder):
         raise RecordError(f"{shown(spread_folder)}: no trim runs; make spread makes them")
 
     spreads = {corner: spread(parameters[corner], vdd[corner]) for corner in CORNERS}
-    normals = np.random.default_rng(SEED).standard_normal((SAMPLES, len(sources())))
-    results = {corner: summary(sweep(parameters[corner], vdd[corner], normals)) for corner in CORNERS}
+    sink_spreads = {corner: sink_spread(parameters[corner], vdd[corner]) for corner in CORNERS}
+
+    # the sink's own draws follow the loop's from the same generator, so that the loop's samples
+    # stay as they were before the sink was added
+    generator = np.random.default_rng(SEED)
+    normals = generator.standard_normal((SAMPLES, len(sources())))
+    sink_normals = generator.standard_normal((SAMPLES, len(sink_sources())))
+    parts = {corner: sweep(parameters[corner], vdd[corner], normals, sink_normals) for corner in CORNERS}
+    results = {corner: summary(parts[corner]) for corner in CORNERS}
+    sinks = {corner: sink_summary(parts[corner]) for corner in CORNERS}
     runs = {corner: run_spread(spread_folder, corner) for corner in CORNERS}
     failures = [failure for corner in CORNERS for failure in runs[corner][3]]
     plot(results)
@@ -342,6 +429,46 @@ def write_doc(model_folder, spread_folder):
         "",
         f"   Trimmed output currents (left, lines at +-{100 * (VERIFY_HIGH - TARGET):.0f}% and dotted lines at +-{100 * STRETCH:.0f}%) and centring codes (right, "
         f"dotted lines at codes {CODE_LOW} and {CODE_HIGH}) of the model's {SAMPLES} samples at each corner.",
+        "",
+        "Zero-TC sink",
+        "============",
+        "",
+        "isnkz is trimmed after the PTAT code. The production trim measures isnkz at the chosen PTAT code "
+        f"and tz = {MIDDLE_Z_CODE}, computes the tz code from the fixed law rc = r_u (60 - tz) with the PTAT "
+        "share of 2.85/8 of the mean PTAT output at that code, rounds it and holds it to 0..15. Each sample "
+        "draws, beside the loop's sources above, the sink's own: every unit of Rc (rppd 0.5 um by 36 um, the "
+        "same coefficients as the trim string), the threshold and gain of Mc (13 um by 20 um) against M1, "
+        "the CTAT mirror MPZ/MPZ2 (8 um by 20 um each), the PTAT copy MPP (2.85 um by 20 um) against M4, "
+        "and the sink mirror MNR/MN (10 um by 40 um each). The loop's sources reach isnkz through the loop "
+        "current, through Q1's VBE and M1's VGS, which Mc copies onto Rc, and through M3/M4, which sets "
+        "Q1's current. Each sample's isnkz over temperature is the model's equation with these errors. "
+        "The loop current's relative error is taken as constant over temperature, a first-order step.",
+        "",
+        "The table below gives the sigma of isnkz before trim at PTAT code 16 and tz = 8, each group "
+        "relative to the nominal current, and the centring of the tz code that follows from it.",
+        "",
+    ]
+    rows = []
+    for group in list(GROUPS_SHOWN) + list(SINK_GROUPS):
+        rows.append([group.replace("_", " ")] + [percent(sink_spreads[corner].groups[group]) for corner in CORNERS])
+    rows.append(["isnkz, total"] + [percent(sink_spreads[corner].sigma) for corner in CORNERS])
+    rows.append(["isnkz at code 16 and tz 8 (uA)"] + [f"{1e6 * sink_spreads[corner].current:.4f}" for corner in CORNERS])
+    rows.append(["tz centring, nominal"] + [f"{sink_spreads[corner].centre_code:.2f}" for corner in CORNERS])
+    rows.append(["tz centring, sigma"] + [f"{sink_spreads[corner].centre_sigma:.2f}" for corner in CORNERS])
+    lines += table(["Term (%)"] + CORNERS, rows)
+    lines += [""]
+    rows = []
+    for corner in CORNERS:
+        sink = sinks[corner]
+        low, high = sink["code_range"]
+        rows.append([corner, sink["parts"], percent(sink["within"], 1), percent(sink["tight"], 1), f"{sink['worst']:.4f}",
+                     f"{low} to {high}", f"{sink['centre_mean']:.2f}", f"{sink['centre_sigma']:.2f}", sink["ends"],
+                     percent(sink["drift_mean"]), percent(sink["drift_worst"]), percent(sink["drift_within"], 1),
+                     percent(sink["drift_tight"], 1)])
+    lines += table(["Corner", "Parts", "Within 5% (%)", "Within 2% (%)", "Worst isnkz (uA)", "tz codes",
+                    "tz centre mean", "tz centre sigma", "Beyond 0..15", "Drift mean (%)", "Drift worst (%)",
+                    "Drift under 2% (%)", "Drift under 1% (%)"], rows)
+    lines += [
         "",
         "Model against the transistors",
         "=============================",

@@ -195,3 +195,93 @@ def test_garbled_code_fails(code, error):
 def test_garbled_sigmas_fail(sigmas):
     with pytest.raises(ValueError):
         worst_output(sigmas)
+
+
+# the zero-TC sink
+
+from dartrim import model  # noqa: E402
+from dartrim.spread import (  # noqa: E402
+    COPY,
+    PTAT_COPY,
+    SINK_GROUPS,
+    active_rc_units,
+    deviation,
+    rc_unit_sigma,
+    sink_sources,
+    sink_spread,
+)
+
+
+@pytest.mark.parametrize("z_code, units", [(0, 60), (8, 52), (7, 53), (15, 45)])
+def test_rc_units_in_the_sink(z_code, units):
+    assert len(active_rc_units(z_code)) == units
+
+
+def test_rc_segment_of_bit_3_follows_the_fixed_part():
+    assert set(range(45)) <= set(active_rc_units(8))
+    assert not set(range(45, 53)) & set(active_rc_units(8))
+    assert set(range(45, 53)) <= set(active_rc_units(7))
+
+
+def test_rc_unit_sigma_of_a_half_by_36_um_unit():
+    sheet = 0.015 / math.sqrt(0.506 * 36)
+    width = 0.01 / math.sqrt(36) / 0.506
+    length = 0.01 / math.sqrt(0.506) / 36
+    unit = parameters().sink.rc_unit_ohm
+
+    assert rc_unit_sigma(parameters()) == pytest.approx((unit - 140) / unit * math.sqrt(sheet**2 + width**2 + length**2))
+    assert rc_unit_sigma(parameters()) == pytest.approx(0.0048, rel=0.02)
+
+
+def test_sink_deviation_of_single_sources():
+    known = parameters()
+    mirror = MIRROR.current_sigma(OPERATING.mirror)
+
+    assert deviation(known, 16, 8, {"mc": 1.0}, OPERATING).copy == pytest.approx(COPY.voltage_sigma(OPERATING.pair))
+    assert deviation(known, 16, 8, {"mpz2": 1.0}, OPERATING).ctat == pytest.approx(mirror)
+    assert deviation(known, 16, 8, {"mpz": 1.0}, OPERATING).ctat == pytest.approx(-mirror)
+    assert deviation(known, 16, 8, {"mpp": 1.0}, OPERATING).ptat == pytest.approx(PTAT_COPY.current_sigma(OPERATING.mirror))
+    four = deviation(known, 16, 8, {"m4": 1.0}, OPERATING)
+    assert four.ptat == pytest.approx(-mirror)
+    assert four.branch == pytest.approx(-mirror)
+    assert deviation(known, 16, 8, {"mnz": 1.0}, OPERATING).sink == pytest.approx(SINK.current_sigma(OPERATING.sink))
+    assert deviation(known, 16, 8, {"q1": 1.0}, OPERATING).q1 == pytest.approx(-npn_sigma(known)[0])
+
+
+def test_rc_unit_counts_only_while_its_segment_is_in():
+    known = parameters()
+    sigma = rc_unit_sigma(known)
+
+    assert deviation(known, 16, 7, {"rc50": 1.0}, OPERATING).rc == pytest.approx(sigma / 53)
+    assert deviation(known, 16, 8, {"rc50": 1.0}, OPERATING).rc == 0.0
+    assert deviation(known, 16, 8, {"rc1": 1.0}, OPERATING).rc == pytest.approx(sigma / 52)
+
+
+def test_loop_sources_reach_the_sink_through_the_loop():
+    known = parameters()
+    table = contributions(known, 16, OPERATING)
+
+    assert deviation(known, 16, 8, {"r3": 1.0}, OPERATING).loop == pytest.approx(table["r3"]["loop"])
+
+
+@pytest.mark.parametrize("draws", [{"mx": 1.0}, {"mc": float("nan")}, {"mc": "1"}])
+def test_garbled_sink_draws_fail(draws):
+    with pytest.raises(ValueError):
+        deviation(parameters(), 16, 8, draws, OPERATING)
+
+
+def test_copy_threshold_lowers_isnkz_by_its_share_of_rc():
+    # no body or density term: a higher vgs of mc takes dV / Rc from the ctat part
+    known = parameters()
+    found = sink_spread(known, 3.3, operating=OPERATING)
+    rc = model.sink_resistance(known, 8, 27)
+
+    expected = COPY.voltage_sigma(OPERATING.pair) / rc / found.current
+    assert found.groups["copy"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_every_sink_source_is_grouped():
+    assert set(sink_sources()) == set(sum(SINK_GROUPS.values(), ()))
+    assert len(sink_sources()) == 6 + 60
+    found = sink_spread(parameters(), 3.3, operating=OPERATING)
+    assert found.sigma == pytest.approx(math.sqrt(sum(value**2 for value in found.groups.values())), rel=1e-9)

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dartrim.model import OUTPUTS, thermal_voltage
-from dartrim.spread import sources
+from dartrim.model import MIDDLE_Z_CODE, OUTPUTS, ctat_law_code, sink_current, thermal_voltage
+from dartrim.spread import rc_unit_sigma, sink_sources, sources
 from parameter_sets import ideal
 
 RECORDS = Path(__file__).resolve().parent.parent / "records"
@@ -119,6 +119,79 @@ def test_centring_margins():
     assert result["centre_sigma"] == pytest.approx(2.0)
     assert result["margin_low"] == pytest.approx(7.0)
     assert result["margin_high"] == pytest.approx(6.5)
+
+
+
+# the zero-TC sink after both trims
+
+def sink_normals(**values):
+    names = sink_sources()
+    row = np.zeros((1, len(names)))
+    for name, value in values.items():
+        row[0, names.index(name)] = value
+    return row
+
+
+def test_sink_of_a_part_without_mismatch_is_trimmed_by_the_law():
+    known = parameters(at_16=0.92)
+    part = trim_yield.sweep(known, 3.3, normals(), sink_normals())[0]
+    ptat = float(np.mean(part.trimmed))
+    measured = 1e6 * sink_current(known, 27, 3.3, part.code, MIDDLE_Z_CODE)
+
+    assert part.sink.computed == pytest.approx(ctat_law_code(measured, ptat))
+    assert part.sink.code == round(part.sink.computed)
+    assert part.sink.current == pytest.approx(1e6 * sink_current(known, 27, 3.3, part.code, part.sink.code))
+
+
+def test_sink_trim_takes_out_a_high_rc():
+    # rc 3 % high lowers the ctat part, so the law picks a higher tz code, and isnkz comes back
+    known = parameters(at_16=0.92)
+    draws = {f"rc{unit + 1}": 0.03 / rc_unit_sigma(known) for unit in range(60)}
+    plain = trim_yield.sink_part(known, 3.3, 21, 0.997, {})
+    high = trim_yield.sink_part(known, 3.3, 21, 0.997, draws)
+
+    assert high.code > plain.code
+    assert abs(high.current - plain.current) < 0.015
+
+
+def test_sink_drift_is_the_span_over_the_reference():
+    known = parameters(at_16=0.92)
+    part = trim_yield.sink_part(known, 3.3, 21, 0.997, {})
+    currents = [1e6 * sink_current(known, temp, 3.3, 21, part.code) for temp in trim_yield.SINK_TEMPS]
+
+    assert part.drift == pytest.approx((max(currents) - min(currents)) / part.current)
+    assert -40 in trim_yield.SINK_TEMPS and 125 in trim_yield.SINK_TEMPS and 27 in trim_yield.SINK_TEMPS
+
+
+def test_sink_code_beyond_15_is_held_and_counted():
+    known = parameters(at_16=0.92)
+    draws = {f"rc{unit + 1}": 0.3 / rc_unit_sigma(known) for unit in range(60)}
+    part = trim_yield.sink_part(known, 3.3, 21, 0.997, draws)
+    whole = trim_yield.Part(21.2, 21, True, (1.0,) * 4, 21.2, part)
+
+    assert part.computed > 15.5
+    assert part.code == 15
+    assert trim_yield.sink_summary([whole])["ends"] == 1
+
+
+def sink(current, drift=0.005, code=7):
+    return trim_yield.Part(16.0, 16, True, (1.0,) * 4, 16.0, trim_yield.SinkPart(7.0, code, current, drift))
+
+
+def test_worst_sink_current_and_drift_in_both_orders():
+    forward = [sink(1.012, 0.004), sink(0.975, 0.021)]
+
+    for parts in (forward, forward[::-1]):
+        result = trim_yield.sink_summary(parts)
+        assert result["worst"] == pytest.approx(0.975)
+        assert result["drift_worst"] == pytest.approx(0.021)
+        assert result["drift_within"] == pytest.approx(0.5)
+        assert result["tight"] == pytest.approx(0.5)
+
+
+def test_sink_summary_without_a_trimmed_sink_fails():
+    with pytest.raises(trim_yield.RecordError):
+        trim_yield.sink_summary([trim_yield.Part(40.0, None, False, None, 40.0)])
 
 
 def test_run_sample_is_read(tmp_path):
