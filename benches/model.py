@@ -21,14 +21,19 @@ RC_TAPS = ("rz", "t8", "t4", "t2", "t1")
 CTAT_FORCED = 0.64e-6
 SINK_FORCED = 0.64e-6
 GATE_SWEEP = (0.4e-6, 1.4e-6, 0.1e-6)
-# currents added to q1's diodes at 1 uA in m1, which move m1's source by -45 to +60 mV
-LIFT_SWEEPS = {"lower": (-0.9e-6, 0.0, 0.1e-6), "upper": (0.0, 9e-6, 1e-6)}
-GATE_TEMPS = tuple(range(COLD, HOT + 1, 15))
+# current added to q1's diodes at 1 uA in m1, which moves m1's source by -45 to +60 mV
+LIFT_SWEEP = (-0.9e-6, 9e-6, 0.3e-6)
+# each sweep's first point takes about 1.5 s of gmin stepping, so the temperatures are few
+GATE_TEMPS = (COLD, -15, 10, 35, 60, 85, 110, HOT)
 SINK_TEMPS = (27, COLD, HOT)
 SINK_CODE = 7
 # the ctat mirror runs first, since with no current in it its diode floats and the operating point is slow
 SUM_SETTINGS = {"sum_ctat": (CTAT_FORCED, 0), "sum_sink": (0, SINK_FORCED), "sum": (0, 0)}
 SUPPLY_SETTINGS = ("sum_ctat",)
+
+# the sum's sweeps start at 27 C, where its operating point is found, and walk to each end, since
+# at slow_cold an operating point straight at -40 C failed
+SUM_SWEEPS = {"cold": (27, COLD, -1), "hot": (27, HOT, 7)}
 
 # blocks fitted up to 10 kHz, below the whole loop's roll-off near 20 kHz
 BLOCK_SWEEP = "dec 4 0.1 10k"
@@ -141,12 +146,9 @@ def measure(session, folder, temp):
     session.run(f"source {folder / 'sum.cir'}", "op")
     cascode, pcascode = session.values("cascodes", "v(vbnc)", "v(vbpc)")
     for name, (ctat, sink) in SUM_SETTINGS.items():
-        session.run(
-            f"alter isumctat = {ctat}",
-            f"alter isumsink = {sink}",
-            f"dc temp {COLD} {HOT} 5",
-            f"wrdata {folder / f'{name}.txt'} i(vmsnkz)",
-        )
+        session.run(f"alter isumctat = {ctat}", f"alter isumsink = {sink}")
+        for end, (start, stop, increment) in SUM_SWEEPS.items():
+            session.run(f"dc temp {start} {stop} {increment}", f"wrdata {folder / f'{name}_{end}.txt'} i(vmsnkz)")
         if name in SUPPLY_SETTINGS:
             session.run(f"dc vsupply {low} {high} {step}", f"wrdata {folder / f'{name}_supply.txt'} i(vmsnkz)")
 
@@ -158,10 +160,9 @@ def measure(session, folder, temp):
     for index, gate_temp in enumerate(GATE_TEMPS):
         session.run(f"option temp = {gate_temp}", f"dc igate {first} {last} {increment}",
                     f"wrdata {folder / f'gate{index}.txt'} v(gate_vbn) v(xgate.q1)", f"alter igate = {FORCED}")
-        for name, (low_lift, high_lift, lift_step) in LIFT_SWEEPS.items():
-            session.run(f"dc igatelift {low_lift} {high_lift} {lift_step}",
-                        f"wrdata {folder / f'lift{index}_{name}.txt'} v(gate_vbn) v(xgate.q1)")
-        session.run("alter igatelift = 0")
+        low_lift, high_lift, lift_step = LIFT_SWEEP
+        session.run(f"dc igatelift {low_lift} {high_lift} {lift_step}",
+                    f"wrdata {folder / f'lift{index}.txt'} v(gate_vbn) v(xgate.q1)", "alter igatelift = 0")
     session.run(f"option temp = {temp}")
 
     # the transistors trimmed as in production: code 16, the law's code, then that code
@@ -323,7 +324,7 @@ def fit_sink(folder, temps, q1, rz, temps15, taps15, rc):
     weights = model.fit_weights(rc, switches[nearest], rc[0] / model.RC_UNITS, model.Z_BITS)
 
     # each gain over temperature, and its own supply slope
-    runs = {name: read_table(folder / f"{name}.txt", 1) for name in SUM_SETTINGS}
+    runs = {name: sum_run(folder, name) for name in SUM_SETTINGS}
     sum_temps = runs["sum"][0]
     for name, (other, _) in runs.items():
         if other != sum_temps:
@@ -361,6 +362,18 @@ def fit_gate(folder):
     return sink | {"gate": model.fit_gate(flat)}
 
 
+def sum_run(folder, name):
+    # both walks from 27 C joined, 27 C once
+    temps, currents = [], []
+    for end in SUM_SWEEPS:
+        walk = read_table(folder / f"{name}_{end}.txt", 1)
+        for temp, value in zip(*walk):
+            if temp not in temps:
+                temps.append(temp)
+                currents.append(value)
+    return temps, currents
+
+
 def gate_points(folder):
     # the source's lift is counted from q1's vbe at 1 uA in m1 and none added
     points, body = [], []
@@ -369,9 +382,8 @@ def gate_points(folder):
         at_forced = [source for current, source in zip(currents, sources) if abs(current / FORCED - 1) < 1e-6]
         if len(at_forced) != 1:
             raise BenchError(f"gate{index}.txt holds no point at {FORCED:g} A")
-        for name in LIFT_SWEEPS:
-            _, lifted, lifted_sources = read_table(folder / f"lift{index}_{name}.txt", 2)
-            body += [(gate_temp, source - at_forced[0], gate - source) for gate, source in zip(lifted, lifted_sources)]
+        _, lifted, lifted_sources = read_table(folder / f"lift{index}.txt", 2)
+        body += [(gate_temp, source - at_forced[0], gate - source) for gate, source in zip(lifted, lifted_sources)]
         points += [(gate_temp, current, gate - source, source - at_forced[0])
                    for current, gate, source in zip(currents, gates, sources)]
     return points, body

@@ -174,6 +174,12 @@ The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
      - 1.32
      - 1.54
 
+Zero-TC sink
+------------
+
+The model gives isnkz as g_s (g_p I + g_c Ic) (1 + s_z (VDD - 3.3 V)), where I is the loop current and Ic solves Ic Rc(T, tz) = VBE(Q1, I) + VGS(M1, I) - VGS(Mc, Ic). VBE(Q1, I) is Q1's VBE at 1 uA plus nf(T) VT ln(I / 1 uA). VGS(Mc, Ic) is M1's VGS at the current 20/13 Ic, since Mc is 13 um wide against M1's 20 um at the same length, with a body term for each device's own source voltage. Rc(T, tz) = r_c(T) (60 - tz) plus the closed switches, with each segment's weight fitted. The gains g_s of the sink mirror, g_p of the PTAT copy and g_c of the CTAT mirror are fitted over temperature. Every term comes from a block driven by bench currents in the model bench's session, and the bench compares the model with the whole circuit at 27, -40 and 125 C at tz = 7.
+
+
 Output noise
 ------------
 

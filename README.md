@@ -138,6 +138,21 @@ In the same session the whole circuit is trimmed as in production, and error_pct
 | trim code | 16 | 22 | 9 |
 | model against transistors (%) | 0.014 | 0.018 | 0.031 |
 
+The zero-TC sink isnkz follows the same pattern. Its equation is
+
+isnkz(T, VDD, code, tz) = g_s(T) (g_p(T) I + g_c(T) Ic) (1 + s_z (VDD - 3.3 V)), with Ic Rc(T, tz) = VBE(Q1, I) + VGS(M1, I) - VGS(Mc, Ic)
+
+where I is the loop current above, VBE(Q1, I) = VBE(T, 1 uA) + nf(T) VT ln(I / 1 uA) and Rc(T, tz) = r_c(T) (60 - sum of the set bits' weights) plus the closed switches. Mc has M1's length and 13 um of width against 20 um, so VGS(Mc, Ic) is M1's VGS at the current 20/13 Ic. Each VGS also carries a body term for its own source voltage, because Mc's source (Ic Rc) lies up to 45 mV from Q1's and the threshold moves by about 0.28 V per volt there. Without that term the model missed the transistors by 1.4 % at 125 C. Ic stands on both sides of its equation and is found by fixed-point iteration. The model bench fits the sink's terms in the same session:
+
+| Block | Drive | Parameters |
+|---|---|---|
+| npn array | 1 uA into Q1, -40 to 125 C | VBE(T) of Q1 at 1 uA as a cubic in T; the current term uses nf(T) from the VBE difference |
+| dartrim_ztc beside the array (benches/fixture_array.spice) | Mc off, 0.64 uA into rz at tz codes 0, 1, 2, 4, 8 and 15 | r_c(T), each segment's weight and each switch, as for the trim string |
+| M1 over its own Q1 (benches/fixture_gate.spice) | 0.4 to 1.4 uA into M1 at eight temperatures from -40 to 125 C, and at 1 uA a second current of -0.9 to 9 uA into Q1 that moves M1's source by -45 to +60 mV | VGS(M1, I, T) in powers of ln(I / 1 uA) and T, and its body term in powers of the source's lift and T |
+| M4, the bias block and the sink's sum (benches/fixture_sink.spice) | 1 uA through M4, Mc off, 0.64 uA drawn from the CTAT mirror's diode or pushed into the sink mirror's diode, -40 to 125 C and 2.7 to 3.6 V | g_s of the sink mirror, g_p of the PTAT copy (2.85/8 of M4) and g_c of the CTAT mirror, each quadratic in T, and s_z |
+
+In the same session the whole circuit, at the PTAT code of the production trim and tz = 7, gives isnkz at 27, -40 and 125 C. isnkz_error_pct is the worst of the model's three errors against it, and rc_weight_ratio is each Rc segment's fitted weight over its binary weight.
+
 The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`) lies about 5 % above the model's, inside the uncertainty of 20 samples. doc/yield.rst keeps the record. doc/datasheet.rst gathers the characteristics and curves.
 
 The output noise is an equation of the same circuit. In the same session the model bench runs .noise on the blocks, driven by the same bench currents, and fits each device group's noise as S(f) = K/f^a + W from 0.1 Hz to 10 kHz. The groups reach output k as
