@@ -214,6 +214,13 @@ def sweep(parameters, vdd, normals, sink_normals=None):
     return parts
 
 
+def nominal_code(parameters, vdd):
+    result = compute_code({name: 1e6 * current(parameters, name, REFERENCE_TEMP, vdd, RECORD_CODE) for name in OUTPUTS})
+    if not result.accepted:
+        raise RecordError(f"the nominal part at {parameters.corner} is rejected: {result.reason}")
+    return result.code
+
+
 def sink_summary(parts):
     sinks = [part.sink for part in parts if part.sink is not None]
     count = len(parts)
@@ -322,7 +329,8 @@ def write_doc(model_folder, spread_folder):
         raise RecordError(f"{shown(spread_folder)}: no trim runs; make spread makes them")
 
     spreads = {corner: spread(parameters[corner], vdd[corner]) for corner in CORNERS}
-    sink_spreads = {corner: sink_spread(parameters[corner], vdd[corner]) for corner in CORNERS}
+    sink_spreads = {corner: sink_spread(parameters[corner], vdd[corner], nominal_code(parameters[corner], vdd[corner]))
+                    for corner in CORNERS}
 
     # the sink's own draws follow the loop's from the same generator, so that the loop's samples
     # stay as they were before the sink was added
@@ -444,15 +452,18 @@ def write_doc(model_folder, spread_folder):
         "Q1's current. Each sample's isnkz over temperature is the model's equation with these errors. "
         "The loop current's relative error is taken as constant over temperature, a first-order step.",
         "",
-        "The table below gives the sigma of isnkz before trim at PTAT code 16 and tz = 8, each group "
-        "relative to the nominal current, and the centring of the tz code that follows from it.",
+        "The table below gives the sigma of isnkz before either trim, each group relative to the nominal "
+        "current, at the PTAT code that the trim gives the nominal part and at tz = 8. The tz centring is "
+        "the nominal part's, and its sigma here still holds the loop's error, which the PTAT trim removes "
+        "before the tz code is computed. The sweep's own centring follows in the second table.",
         "",
     ]
     rows = []
     for group in list(GROUPS_SHOWN) + list(SINK_GROUPS):
         rows.append([group.replace("_", " ")] + [percent(sink_spreads[corner].groups[group]) for corner in CORNERS])
     rows.append(["isnkz, total"] + [percent(sink_spreads[corner].sigma) for corner in CORNERS])
-    rows.append(["isnkz at code 16 and tz 8 (uA)"] + [f"{1e6 * sink_spreads[corner].current:.4f}" for corner in CORNERS])
+    rows.append(["PTAT code of the nominal part"] + [str(sink_spreads[corner].code) for corner in CORNERS])
+    rows.append(["isnkz at that code and tz 8 (uA)"] + [f"{1e6 * sink_spreads[corner].current:.4f}" for corner in CORNERS])
     rows.append(["tz centring, nominal"] + [f"{sink_spreads[corner].centre_code:.2f}" for corner in CORNERS])
     rows.append(["tz centring, sigma"] + [f"{sink_spreads[corner].centre_sigma:.2f}" for corner in CORNERS])
     lines += table(["Term (%)"] + CORNERS, rows)

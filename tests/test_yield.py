@@ -290,3 +290,9 @@ def test_missing_run_samples_are_listed(tmp_path):
     assert len(means) == len(centres) == 2
     # the nominal run and samples 3 to 20
     assert len(failures) == 1 + trim_yield.RUN_SAMPLES - 2
+
+
+def test_nominal_code_is_the_law_s():
+    assert trim_yield.nominal_code(parameters(at_16=0.92), 3.3) == 21
+    with pytest.raises(trim_yield.RecordError):
+        trim_yield.nominal_code(parameters(at_16=0.65), 3.3)
