@@ -459,8 +459,10 @@ def write_doc(model_folder, spread_folder):
         "",
     ]
     rows = []
+    names = {"npn": "npn groups", "pair": "M1/M2", "mirror": "M3/M4", "string": "trim string", "copy": "Mc against M1",
+             "ctat_mirror": "MPZ/MPZ2", "ptat_copy": "MPP against M4", "sink_mirror": "MNR/MN", "rc": "Rc units"}
     for group in list(GROUPS_SHOWN) + list(SINK_GROUPS):
-        rows.append([group.replace("_", " ")] + [percent(sink_spreads[corner].groups[group]) for corner in CORNERS])
+        rows.append([names[group]] + [percent(sink_spreads[corner].groups[group]) for corner in CORNERS])
     rows.append(["isnkz, total"] + [percent(sink_spreads[corner].sigma) for corner in CORNERS])
     rows.append(["PTAT code of the nominal part"] + [str(sink_spreads[corner].code) for corner in CORNERS])
     rows.append(["isnkz at that code and tz 8 (uA)"] + [f"{1e6 * sink_spreads[corner].current:.4f}" for corner in CORNERS])
