@@ -1,4 +1,5 @@
 * the whole ip on supply and enable ramps, for the start-up decks
+.include solver.spice
 .include ../cells/dartrim.spice
 .include drive.spice
 .include loads.spice

@@ -6,10 +6,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from runs import ROOT, abort_message, figures, netlists, run_folder, signoff_output
+from runs import ROOT, abort_message, configuration, figures, netlists, run_folder, signoff_output
 
 sys.path.insert(0, str(ROOT))
-from dartrim.model import OUTPUTS, REFERENCE_TEMP, REFERENCE_VDD, Parameters, current, noise_density
+from dartrim.model import (OUTPUTS, REFERENCE_TEMP, REFERENCE_VDD, Parameters, current, noise_density,
+                           sink_current)
 
 COMMAND = "make curves"
 DOC = ROOT / "doc"
@@ -87,8 +88,13 @@ def collect(folder):
         for name in files:
             if not (place / name).is_file():
                 raise CurveError(f"{bench} at {corner} wrote no {name}")
-        codes = figures(place / "run.log", {"trim_code"}).get("trim_code", [])
-        found[(bench, corner)] = {"folder": place, "code": int(codes[0]) if codes else None}
+        printed = figures(place / "run.log", {"trim_code", "tz_code"})
+        codes, z_codes = printed.get("trim_code", []), printed.get("tz_code", [])
+        found[(bench, corner)] = {
+            "folder": place,
+            "code": int(codes[0]) if codes else None,
+            "z_code": int(z_codes[0]) if z_codes else None,
+        }
     return found
 
 
@@ -134,6 +140,37 @@ def temperature_plot(found, parameters):
                f"model: the model bench's parameters at {MODEL_CORNER}, at most {deviation * 100:.2f}% "
                f"from the transistors at {MODEL_CORNER}")
     save(figure, "curve_temperature.png")
+
+
+def sink_plot(found, parameter_path):
+    # the model fitted at each corner, beside that corner's transistors
+    supplies = {corner["name"]: corner["vdd"] for corner in configuration("signoff/dartrim.toml")["corner"]}
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), layout="constrained")
+    worst = 0.0
+    for corner in TEMPERATURE_CORNERS:
+        run = found[("curve_temperature", corner)]
+        if run["code"] is None or run["z_code"] is None:
+            raise CurveError(f"curve_temperature at {corner} printed no trim code or no tz code")
+        path = Path(parameter_path).parent.parent / f"{corner}_temp_27" / "model.json"
+        if not path.is_file():
+            raise CurveError(f"model parameters {path} not found; make model writes them")
+        parameters = Parameters.load(path, corner)
+        columns = read_columns(run["folder"] / "curve_temperature.txt")
+        temps, simulated = columns["temp-sweep"], columns["isnkz_ua"]
+        model = [1e6 * sink_current(parameters, temp, supplies[corner], run["code"], run["z_code"]) for temp in temps]
+        worst = max([worst] + [abs(fitted / value - 1) for fitted, value in zip(model, simulated)])
+        line, = axes.plot(temps, simulated, label=f"{corner}, code {run['code']}, tz {run['z_code']}")
+        axes.plot(temps, model, "--", color=line.get_color(), label=f"model, {corner}")
+
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("isnkz (uA)")
+    axes.set_title("Zero-TC sink against temperature")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="upper left", ncol=2)
+    note(axes, f"{SOURCE}, both trims by the production laws at each corner\n"
+               f"model (dashed): the model bench's parameters at each corner, at most {worst * 100:.2f}% "
+               f"from the transistors")
+    save(figure, "curve_sink.png")
 
 
 def supply_plot(found):
@@ -232,6 +269,7 @@ def main(arguments):
         parameters = load_parameters(arguments[2])
         found = collect(Path(arguments[1]).resolve())
         temperature_plot(found, parameters)
+        sink_plot(found, arguments[2])
         supply_plot(found)
         code_plot(found)
         startup_plot(found)

@@ -1,8 +1,8 @@
 # dartrim
 
-dartrim is a trimmed PTAT bias-current reference for IHP SG13G2, built as a hard macro. It gives two cascoded 1.00 uA sinks and two cascoded 1.00 uA sources, proportional to absolute temperature, from a supply of 2.7 to 3.6 V. An enable input powers it down, and a five-bit static trim code, set once in production, centres the outputs. It serves the housekeeping blocks of a power-management chip that idles at tens of microwatts.
+dartrim is a trimmed PTAT bias-current reference for IHP SG13G2, built as a hard macro. It gives two cascoded 1.00 uA sinks and two cascoded 1.00 uA sources, proportional to absolute temperature, from a supply of 2.7 to 3.6 V. An enable input powers it down, and a five-bit static trim code, set once in production, centres the outputs. A fifth output, the sink isnkz, gives 1.00 uA with a zero temperature coefficient while the static input zen is high, with a four-bit trim of its own. It serves the housekeeping blocks of a power-management chip that idles at tens of microwatts.
 
-Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents, which an NMOS pair and a PMOS mirror with wide-swing cascodes enforce. Their VBE difference, nf VT ln 8 or 54.8 mV at 27 C, stands across a trimmed rppd string in the emitters of Q2, so the loop current is nf VT ln(8)/R. PMOS copies of the loop current give the sources, and an NMOS mirror fed by a further copy gives the sinks.
+Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents, which an NMOS pair and a PMOS mirror with wide-swing cascodes enforce. Their VBE difference, nf VT ln 8 or 54.8 mV at 27 C, stands across a trimmed rppd string in the emitters of Q2, so the loop current is nf VT ln(8)/R. PMOS copies of the loop current give the sources, and an NMOS mirror fed by a further copy gives the sinks. In dartrim_ztc a copy of M1 (Mc) holds Q1's node across a trimmed resistor Rc, and its CTAT current (0.64 of isnkz at 27 C) is summed with a PTAT copy of M4 (0.36) into one cascoded NMOS sink.
 
 ```
               vdd ───────┬─────────────────────────┬───────────────────────┐
@@ -15,6 +15,7 @@ Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents
                          │      vbp ──────────────►│  uncascoded vbp copies: vbnc, vbnc2, vbpc
                          │                         │ dartrim_start         │
                          │ vbn ─►, vbp ◄── kick ───│  senses a dead loop on vbn, pulls vbp down
+ zen, tz3..0 ───────────►│ vbn, vbnc, vbp, vbpc ──►│ dartrim_ztc: Mc over Rc + ptat copy ──► isnkz
               vss ───────┴─────────────────────────┴───────────────────────┘
 ```
 
@@ -28,8 +29,11 @@ Four diode-connected npn13G2 units (Q1) and thirty-two (Q2) carry equal currents
 | trim0 to trim4 | input | CMOS, vdd domain, static | trim code, trim4 the MSB; a higher code gives more current |
 | isnk0, isnk1 | output | 0.9 V to VDD-0.5 V | 1.00 uA PTAT into the pin |
 | isrc0, isrc1 | output | 0.5 V to VDD-0.9 V | 1.00 uA PTAT out of the pin |
+| zen | input | CMOS, vdd domain, static | high turns the zero-TC sink on; low leaves it off, drawing nothing |
+| tz0 to tz3 | input | CMOS, vdd domain, static | the zero-TC sink's own trim code, tz3 the MSB; a higher code gives more current |
+| isnkz | output | 0.9 V to VDD-0.5 V | 1.00 uA zero-TC into the pin, while zen and en are high |
 
-The top level is `.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1` in cells/dartrim.spice. It instantiates the five leaf blocks, each in its own file under cells/, and does not include them.
+The top level is `.subckt dartrim vdd vss en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz` in cells/dartrim.spice, the first twelve ports in the order that they had before the zero-TC sink. It instantiates the six leaf blocks, each in its own file under cells/, and does not include them. Every bench drives zen from the parameter zmode and tz0 to tz3 from zcode (benches/drive.spice), and loads isnkz like the other sinks.
 
 ## Start-up
 
@@ -48,8 +52,9 @@ Every block is drawn by a short KLayout script of its own under layout/, named a
 | dartrim_bias | 31.5 by 33.3 | the three bias branches side by side, the npn under vbnc's diode from the kit's cell, one substrate tie row |
 | dartrim_start | 32.4 by 35.7 | the sense device over its six npn cells, the pull-up, kick and seed devices in one n-well, the seed capacitor as a drawn 4/4 um NMOS |
 | dartrim_ctl | 10.7 by 8.0 | two inverters in one row with their ties |
+| dartrim_ztc | 83.1 by 59.6 | Rc's 60 rppd units (0.5 by 36 um) in one row with a shorted dummy at each end, the four trim switches in a strip above their taps; Mc with its cascodes in one strip (mcc, mc, mc, mcc) beside a PMOS island with the PTAT copy; the CTAT mirror along the top (mpz2, mpz, mpz, mpz2) under an n-well tie; the sink's four fingers with their cascodes beside the row |
 
-Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal3 pad on its edge. The macro places the core at the origin and the other four blocks in one row above it. The internal nets (vbp, vbpc, vbnc, vbnc2, vbn, en_buf and enb) run as straight Metal3 tracks in the channel between them, joined by Metal4 straps to the block pads and to the core's buses. vdd is a Metal5 rail over the core's supply band, and vss a Metal5 rail under the core and another along the row's pads, joined by a spine on the right edge. Every block taps these rails. The macro is 143 by 165.5 um (23,666 um2, under the plan's 0.03 mm2), of which the core takes 46 %.
+Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal3 pad on its edge. The macro places the core at the origin, four blocks in one row above it, and dartrim_ztc over dartrim_ctl, dartrim_bias and dartrim_start, left of dartrim_out. Mc lies about 110 um above M1, because the pair sits at the core's left end between the macro's edge and the core's mirror, and the sink's own trim takes up the gradient between them. The internal nets (vbp, vbpc, vbnc, vbnc2, vbn, en_buf and enb) run as straight Metal3 tracks in the channel between them, joined by Metal4 straps to the block pads and to the core's buses. vdd is a Metal5 rail over the core's supply band, and vss a Metal5 rail under the core and another along the row's pads, joined by a spine on the right edge. Every block taps these rails. The macro is 143 by 188.3 um (26,927 um2, under the plan's 0.03 mm2), of which the core takes 40 %.
 
 | Pin | Edge | Layer | Position (um) |
 |---|---|---|---|
@@ -59,8 +64,11 @@ Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal
 | trim0 to trim4 | bottom | Metal4 | x = 126.71, 120.21, 113.71, 107.21 and 100.71 |
 | isnk1, isnk0 | top | Metal4 | x = 108.9 and 123.9 |
 | isrc1, isrc0 | top | Metal4 | x = 128.0 and 135.0 |
+| tz3, tz2, tz1, tz0 | top | Metal4 | x = 42.71, 44.21, 45.71 and 47.21 |
+| zen | top | Metal4 | x = 48.79 |
+| isnkz | top | Metal4 | x = 63.0 |
 
-Each block has a configuration of kind analog of its own (signoff/dartrim_core.toml, dartrim_out.toml, dartrim_bias.toml, dartrim_start.toml and dartrim_ctl.toml), which checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic and holds one row on the extracted block with the other blocks as schematics beside it. signoff/dartrim_macro.toml checks the whole macro in DRC, matches the flattened macro in LVS against cells/dartrim.spice with its blocks, holds the LEF to the layout, and simulates the extracted macro (row macro_current). Every bench of signoff/dartrim.toml simulates the five extracted blocks in place of their schematics. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
+Each block has a configuration of kind analog of its own (signoff/dartrim_core.toml, dartrim_out.toml, dartrim_bias.toml, dartrim_start.toml, dartrim_ctl.toml and dartrim_ztc.toml), which checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic and holds one row on the extracted block with the other blocks as schematics beside it. signoff/dartrim_macro.toml checks the whole macro in DRC, matches the flattened macro in LVS against cells/dartrim.spice with its blocks, holds the LEF to the layout, and simulates the extracted macro (row macro_current). Every bench of signoff/dartrim.toml simulates the six extracted blocks in place of their schematics. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
 
 ## Views
 
