@@ -1,5 +1,6 @@
 * dartrim standby: vdd pin current with enable low, after the loop has run
 .include ../cells/dartrim.spice
+.include solver.spice
 .include drive.spice
 .include loads.spice
 .include nodeset.spice
@@ -8,9 +9,10 @@
 xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 isnk0 isnk1 isrc0 isrc1 zen tz0 tz1 tz2 tz3 isnkz dartrim
 vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
 venable enable 0 dc {vdd} pwl(0 0 10u {vdd} 100u {vdd} 100.1u 0)
+btemp temp_c 0 v=temper
 
 .control
-.include search.spice
+.include lawtrim.spice
 
 * the zero-TC sink on, then off
 foreach mode 1 0

@@ -1,26 +1,7 @@
 * no operating point anywhere: a loop that cannot start, or a start-up that fights it, can fail
 * an operating point and void the run, where it must give a failing figure instead
 
-* trim at 27 C from a 10 us ramp at code 16, by the production trim's law I(code) = I(16) 65 / (81 - code);
-* a short run at the supply's zero first reads the bench temperature to return to
-tran 1n 2n
-let bench_temp = v(temp_c)[0]
-set bench_temp = "$&bench_temp"
-option temp=27
-tran 0.2u 160u
-let total = i(vmsnk0) + i(vmsnk1) + i(vmsrc0) + i(vmsrc1)
-let mean16 = total[length(total) - 1] / 4
-let trimmed = floor(81 - 65 * mean16 / 1e-6 + 0.5)
-if trimmed < 0
-  let trimmed = 0
-end
-if trimmed > 31
-  let trimmed = 31
-end
-set code = "$&trimmed"
-echo "trim_code = $code"
-alterparam code = $code
-option temp=$bench_temp
+.include lawtrim.spice
 
 * each output's final value must lie within 10 % of 1.00 uA at 27 C, scaled by absolute temperature
 let live = 1e-6 * ($bench_temp + 273.15) / 300.15

@@ -1,4 +1,5 @@
 * dartrim supply: vdd pin current after settling, sourced outputs included, and the start-up's own share
+.include solver.spice
 .include drive.spice
 .include loads.spice
 .param code=16
@@ -16,9 +17,10 @@ vstart vdd vdd_start 0
 
 vsupply vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
 eenable enable 0 vsupply 0 1
+btemp temp_c 0 v=temper
 
 .control
-.include search.spice
+.include lawtrim.spice
 
 * the zero-TC sink on, then off
 foreach mode 1 0
