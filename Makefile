@@ -98,11 +98,11 @@ yield: model
 	$(PYTHON) -m pip install --quiet numpy matplotlib
 	$(PYTHON) records/yield.py build/records/model build/records/spread
 
-# the trim bench's 20-sample mismatch run at each corner, 63 runs in about half an hour on two cores
+# the trim bench's 20-sample mismatch run at each corner, 63 runs on six cores
 spread: layout
 	rm -rf build/records/spread
 	mkdir -p build/records
-	signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot \
+	signoff sim -j 6 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot \
 		--out build/records/spread > build/records/spread.txt 2>&1 || true
 
 clean:

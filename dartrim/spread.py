@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 from dartrim.model import (
-    BITS,
     FIXED_UNITS,
     MIDDLE_Z_CODE,
     OUTPUTS,
@@ -132,13 +131,12 @@ def operating_point(parameters):
     return OPERATING[parameters.corner]
 
 
-# string units left in the loop at this code: the fixed fifty, then the segments of 16, 8, 4, 2
-# and 1 units in the order of the string, each shorted while its bit is set
-def active_units(code):
-    bits = code_bits(code)
-    units = list(range(FIXED_UNITS))
-    start = FIXED_UNITS
-    for bit in reversed(range(BITS)):
+# units left in a string: the fixed ones, then the binary segments from the largest down in the
+# order of the string, each shorted while its bit is set
+def units_left(bits, fixed):
+    units = list(range(fixed))
+    start = fixed
+    for bit in reversed(range(len(bits))):
         size = 2**bit
         if not bits[bit]:
             units += range(start, start + size)
@@ -146,12 +144,20 @@ def active_units(code):
     return units
 
 
+def active_units(code):
+    return units_left(code_bits(code), FIXED_UNITS)
+
+
+# an rppd unit's relative sigma from its sheet, width and length terms, the end resistance left out
+def rppd_sigma(unit_width, unit_length, unit_ohm, end_ohm):
+    sheet = RPPD_SHEET / math.sqrt(unit_width * unit_length)
+    width = RPPD_WIDTH / math.sqrt(unit_length) / unit_width
+    length = RPPD_LENGTH / math.sqrt(unit_width) / unit_length
+    return (unit_ohm - 2 * end_ohm) / unit_ohm * math.sqrt(sheet**2 + width**2 + length**2)
+
+
 def unit_sigma(parameters):
-    sheet = RPPD_SHEET / math.sqrt(UNIT_WIDTH * UNIT_LENGTH)
-    width = RPPD_WIDTH / math.sqrt(UNIT_LENGTH) / UNIT_WIDTH
-    length = RPPD_LENGTH / math.sqrt(UNIT_WIDTH) / UNIT_LENGTH
-    body = (parameters.unit_ohm - 2 * UNIT_END_OHM) / parameters.unit_ohm
-    return body * math.sqrt(sheet**2 + width**2 + length**2)
+    return rppd_sigma(UNIT_WIDTH, UNIT_LENGTH, parameters.unit_ohm, UNIT_END_OHM)
 
 
 def npn_sigma(parameters):
@@ -302,25 +308,12 @@ def sink_sources():
     return sum(SINK_GROUPS.values(), ())
 
 
-# rc units left at this tz code: the fixed forty-five, then the segments of 8, 4, 2 and 1 units
 def active_rc_units(z_code):
-    bits = z_code_bits(z_code)
-    units = list(range(RC_FIXED_UNITS))
-    start = RC_FIXED_UNITS
-    for bit in reversed(range(Z_BITS)):
-        size = 2**bit
-        if not bits[bit]:
-            units += range(start, start + size)
-        start += size
-    return units
+    return units_left(z_code_bits(z_code), RC_FIXED_UNITS)
 
 
 def rc_unit_sigma(parameters):
-    sheet = RPPD_SHEET / math.sqrt(RC_WIDTH * RC_LENGTH)
-    width = RPPD_WIDTH / math.sqrt(RC_LENGTH) / RC_WIDTH
-    length = RPPD_LENGTH / math.sqrt(RC_WIDTH) / RC_LENGTH
-    unit = parameters.sink.rc_unit_ohm
-    return (unit - 2 * RC_END_OHM) / unit * math.sqrt(sheet**2 + width**2 + length**2)
+    return rppd_sigma(RC_WIDTH, RC_LENGTH, parameters.sink.rc_unit_ohm, RC_END_OHM)
 
 
 # the sink's errors for normal draws of every source (names of sources() and sink_sources(), absent

@@ -182,7 +182,7 @@ Electrical characteristics
 Model
 =====
 
-The Python model (dartrim.model) gives each output current as I_k = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27 C)) and R(code, T) = r_u(T) (81 - code) plus the closed switches. Its parameters are fitted at each corner from simulations of the blocks on their own, each driven by bench currents, with every block extracted. The model bench fits them and compares the model's current at the code chosen by the production trim with the trimmed transistors' current, which is row model_agreement. The figures below come from the model bench's runs in the CI run of commit d7188c3.
+The Python model (dartrim.model) gives each output current as I_k = g_k (nf(T) VT ln 8 + V_os) / R(code, T) (1 + s (VDD - 3.3 V)), with nf(T) = nf (1 + tnf (T - 27 C)) and R(code, T) = r_u(T) (81 - code) plus the closed switches. Its parameters are fitted at each corner from simulations of the blocks on their own, each driven by bench currents, with every block extracted. The model bench fits them and compares the model's current at the code chosen by the production trim with the trimmed transistors' current, which is row model_agreement. The figures below come from the model bench's runs in ``signoff run signoff/dartrim.toml`` on commit 20b3542, with every block extracted.
 
 The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
 
@@ -207,14 +207,61 @@ The fitted emission coefficient is nf = 1.0235 with tnf = 170 ppm/K.
      - 0.018
      - 0.031
    * - Model's noise against .noise, worst of four points (%, at most 20 at tt)
+     - 1.72
      - 1.52
-     - 1.32
-     - 1.54
+     - 1.74
 
 Zero-TC sink
 ------------
 
 The model gives isnkz as g_s (g_p I + g_c Ic) (1 + s_z (VDD - 3.3 V)), where I is the loop current and Ic solves Ic Rc(T, tz) = VBE(Q1, I) + VGS(M1, I) - VGS(Mc, Ic). VBE(Q1, I) is Q1's VBE at 1 uA plus nf(T) VT ln(I / 1 uA). VGS(Mc, Ic) is M1's VGS at the current 20/13 Ic, since Mc is 13 um wide against M1's 20 um at the same length, with a body term for each device's own source voltage. Rc(T, tz) = r_c(T) (60 - tz) plus the closed switches, with each segment's weight fitted. The gains g_s of the sink mirror, g_p of the PTAT copy and g_c of the CTAT mirror are fitted over temperature. Every term comes from a block driven by bench currents in the model bench's session, and the bench compares the model with the whole circuit at 27, -40 and 125 C at tz = 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VBE of Q1 at 1 uA and 27 C (mV)
+     - 628.6
+     - 636.6
+     - 622.5
+   * - Its slope (uV/K)
+     - -1536
+     - -1508
+     - -1557
+   * - VGS(M1) - VGS(Mc) at -40, 27 and 125 C (mV)
+     - -23.8, 0.5, 42.5
+     - -18.5, 6.2, 48.6
+     - -29.7, -5.8, 35.6
+   * - Rc's unit r_c at 27 C (kOhm)
+     - 18.42
+     - 20.25
+     - 16.59
+   * - Rc's unit coefficient (ppm/K)
+     - 161
+     - 162
+     - 161
+   * - Rc's switch on-resistance (Ohm)
+     - 462 to 473
+     - 558 to 572
+     - 409 to 418
+   * - PTAT copy gain g_p
+     - 0.3592
+     - 0.3591
+     - 0.3593
+   * - isnkz at code 7, transistors and model at 27 C (uA)
+     - 1.0015, 1.0023
+     - 0.9571, 0.9574
+     - 1.0580, 1.0592
+   * - Model's isnkz against the transistors, worst of -40, 27 and 125 C (%, at most 1.5)
+     - 0.092
+     - 0.063
+     - 0.114
+
+The fitted PTAT copy gain lies 0.8 % above the drawn ratio of 2.85/8 (0.356) that the production trim's law of Rc uses. The law takes the PTAT part as fixed, so that difference moves isnkz by about 0.3 %, well under a step of tz.
 
 
 Output noise
@@ -257,6 +304,10 @@ Typical curves
 .. figure:: curve_temperature.png
 
    Mean of the four outputs against temperature from -40 to 125 C at tt, slow_cold and fast_hot, each at the code of its trim search, with the model's prediction at tt at the same code. Transistors with the extracted blocks, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
+
+.. figure:: curve_sink.png
+
+   isnkz against temperature from -40 to 125 C at tt, slow_cold and fast_hot, each after both trims by the production laws at its corner, with the model's prediction at each corner (dashed) at the same codes. Transistors with the extracted blocks, and the model with the parameters that the model bench fitted at each corner. Made by ``make curves``.
 
 .. figure:: curve_supply.png
 

@@ -53,7 +53,7 @@ RUN_SAMPLES = 20
 DOC = ROOT / "doc" / "yield.rst"
 FIGURE = ROOT / "doc" / "yield.png"
 MODEL_COMMAND = "signoff sim -j 3 signoff/dartrim.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/records/model"
-SPREAD_COMMAND = "signoff sim -j 2 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot --out build/records/spread"
+SPREAD_COMMAND = "signoff sim -j 6 signoff/dartrim.toml trim --corner tt,slow_cold,fast_hot --out build/records/spread"
 CODES = range(LOWEST_CODE, HIGHEST_CODE + 1)
 
 # isnkz after both trims: its own rows at 27 C and over temperature

@@ -82,30 +82,41 @@ Each block has a configuration of kind analog of its own (signoff/dartrim_core.t
 
 ## Results
 
-The figures below come from the `.ci/run` of commit d7188c3 in a clean clone with an empty HOME, with ngspice 45 and the kit's models. It ran `signoff run` on every configuration in signoff/. Every figure comes from the extracted blocks: signoff/dartrim.toml gives a layout to all five leaf blocks, so every bench simulates their extracted netlists (capacitance extracted by Magic) and no block as a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name.
+The figures below come from `signoff run signoff/dartrim.toml` on commit 20b3542, with ngspice 45 and the kit's models. It ran every row and every planted fault, and ended SIGNOFF PASS. Every figure comes from the extracted blocks: signoff/dartrim.toml gives a layout to all six leaf blocks, so every bench simulates their extracted netlists (capacitance extracted by Magic) and no block as a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name. Unless a row says otherwise, the zero-TC sink is on (zen high, tz at code 7 where the bench does not trim it). Rows main_typical, main_corners, line_regulation, compliance, supply_current, standby_current and loop_gain run with the sink on and again with it off, and every value of both runs is judged. Row startup runs with the sink on, isnkz among its outputs, and row startup_zen_low repeats it with the sink off. Rows tc_across_codes and ptat_ratio_stretch run with the sink on only. The sink loads vbn, vbnc, vbp, vbpc and vbnc2 with gates alone, and bench main reads the same PTAT outputs to eight digits with the sink on and off. The supply benches were changed after that run (commit 0fdd9c6) to trim from a transient and run on KLU. They gave the same figures to every printed digit at the three corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | main_typical | 0.95 to 1.05 uA | 0.9968 uA | tt, each output |
 | main_corners | 0.95 to 1.05 uA | 0.9948 uA | fast_hot (0.9948 to 1.0006 over the corners) |
 | iout_trimmed | 0.95 to 1.05 uA | 0.9948 uA | fast_hot |
-| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9891 uA | tt, sample 6 (0.9891 to 1.0092 over 60 samples) |
-| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9891 uA | tt, sample 6 |
+| iout_trimmed_mismatch | 0.95 to 1.05 uA | 0.9904 uA | slow_cold, sample 9 (0.9904 to 1.0091 over 60 samples) |
+| iout_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 0.9904 uA | slow_cold, sample 9 |
 | centre_code | 2 to 29 | 21.97 | slow_cold (9.36 at fast_hot) |
-| centre_code_mismatch | 2 to 29 | 4.59 | fast_hot, sample 19 (4.59 to 25.70 over 60 samples) |
+| centre_code_mismatch | 2 to 29 | 25.10 | slow_cold, sample 10 (6.79 to 25.10 over 60 samples) |
 | line_regulation | under 2 %/V | 0.043 %/V | fast_hot |
 | compliance | under 2 % | 0.010 % | slow_cold at 2.7 V |
-| supply_current | under 12 uA | 6.51 uA | tt |
-| standby_current | under 100 nA | 1.32 nA | fast_hot at 125 C |
-| startup | under 50 us | 9.32 us | slow_cold at -40 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
+| supply_current | under 12 uA | 8.15 uA | tt, sink on (6.51 uA with it off) |
+| standby_current | under 100 nA | 1.79 nA | fast_hot at 125 C |
+| startup | under 50 us | 10.09 us | slow_cold at -40 C (10 us ramp, 1 ms ramp and enable edge, -40 and 125 C) |
 | startup_quiet (own row) | under 50 nA | 29.0 nA | fast_hot (21.7 at slow_cold) |
-| startup_mismatch (own row) | under 50 us | 9.53 us | slow_cold at -40 C, sample 4 |
+| startup_mismatch (own row) | under 50 us | 10.36 us | slow_cold at -40 C, sample 2 |
+| startup_zen_low (own row) | under 50 us | 8.50 us | fast_hot at 125 C |
 | loop_gain | under 0.8 | 0.660 | slow_cold |
 | tc_across_codes | under 1 % | 0.42 % | slow_cold |
 | ptat_ratio_stretch (stretch) | 1.6226 to 1.7934 | 1.7217 | fast_hot (1.7182 to 1.7217) |
-| model_agreement | under 1.5 % | 0.031 % | fast_hot (0.014 % at tt, 0.018 % at slow_cold) |
+| model_agreement | under 1.5 % | 0.031 % | fast_hot |
 | trim_weights (own row) | 0.98 to 1.02 | 0.99995 | slow_cold, each bit's fitted weight over its binary weight |
-| model_noise (own row) | under 20 % | 1.52 % | tt, isnk0 at 10 kHz |
+| model_noise (own row) | under 20 % | 1.72 % | tt, isnk0 at 10 kHz |
+| isnkz_trimmed (own row) | 0.95 to 1.05 uA | 1.0043 uA | fast_hot (1.0005 to 1.0043 over the corners) |
+| isnkz_trimmed_mismatch (own row) | 0.95 to 1.05 uA | 1.0133 uA | fast_hot, sample 9 (0.9897 to 1.0133 over 60 samples) |
+| isnkz_trimmed_stretch (stretch) | 0.98 to 1.02 uA | 1.0133 uA | fast_hot, sample 9 |
+| isnkz_drift (own row) | under 2 % | 0.97 % | slow_cold (0.19 % at tt, 0.56 % at fast_hot) |
+| isnkz_drift_mismatch (own row) | under 2 % | 1.75 % | slow_cold, sample 16 |
+| isnkz_drift_stretch (stretch) | under 1 % | 1.75 %, missed | 13 of 60 samples above 1 % |
+| isnkz_line_regulation (own row) | under 2 %/V | 0.087 %/V | fast_hot |
+| isnkz_compliance (own row) | under 2 % | 0.012 % | slow_cold at 2.7 V |
+| model_isnkz (own row) | under 1.5 % | 0.114 % | fast_hot, worst of 27, -40 and 125 C |
+| rc_weights (own row) | 0.98 to 1.02 | 0.99986 | slow_cold, each bit of Rc over its binary weight |
 
 Each drawn block and the macro are judged in their own configurations, with zero DRC errors and an LVS match, and one row each on the extracted block:
 
@@ -116,13 +127,14 @@ Each drawn block and the macro are judged in their own configurations, with zero
 | dartrim_bias | bias_headroom, least VDS - Vdsat of the devices that its outputs bias | at least 0.1 V | 0.129 V (fast_hot) | 1,050 |
 | dartrim_start | start_settle, start-up | under 50 us | 8.91 us (slow_cold, -40 C) | 1,157 |
 | dartrim_ctl | ctl_threshold, enable threshold over VDD | 0.3 to 0.7 | 0.456 (slow_cold) | 86 |
-| dartrim_macro | macro_current, each output of the extracted macro | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 23,666 |
+| dartrim_ztc | ztc_current, isnkz at code 7 before its own trim | 0.9 to 1.1 uA | 1.058 uA (fast_hot; 0.957 at slow_cold) | 4,953 |
+| dartrim_macro | macro_current, each output of the extracted macro | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 26,927 |
 
-Every configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still holds the specification's own rule script (a script of the project's own for LU.b and the wide-metal spacing rules, which signoff's drc runs through the kit's deck), the headroom shortfall of the sink mirror, and the zero-TC sink, which is not built. Every planted fault is caught. The start-up sense device gated by vbp and the seed device gated by en (each in the schematic and the start-up block's layout script alike) fail row startup at every corner, the swap of trim bits 3 and 4 fails rows iout_trimmed and trim_weights, the trim switches' tie row moved 25 um away fails the core's DRC (LU.b), and the missing vbnc2 strap of the macro fails the macro's LVS.
+Every configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still holds the specification's own rule script (a script of the project's own for LU.b and the wide-metal spacing rules, which signoff's drc runs through the kit's deck), the headroom shortfall of the sink mirror, the missed stretch row of the sink's drift, and the plan's CTAT trim step, which four bits cannot meet over the plan's range. Every planted fault is caught. The start-up sense device gated by vbp and the seed device gated by en (each in the schematic and the start-up block's layout script alike) fail row startup, the swap of trim bits 3 and 4 fails rows iout_trimmed and trim_weights, the swap of the sink's bits tz3 and tz2 (schematic and layout alike) fails rows isnkz_trimmed (1.0956 uA at fast_hot) and rc_weights (2.0 and 0.5), the trim switches' tie row moved 25 um away fails the core's DRC (LU.b), and the missing vbnc2 strap of the macro fails the macro's LVS.
 
-`make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device of the extracted blocks at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI, and each says which run made it.
+`make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device of the extracted blocks at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI before the zero-TC sink was added, and each says which run made it.
 
-On 8 cores that CI run took 11 min 35 s in all, layout, LEF, tests and the seven sign-off runs included. Most of it goes to the 20-sample mismatch runs of the startup and trim benches on the extracted blocks.
+CI_TIME_LINE
 
 ## Model
 
