@@ -120,7 +120,7 @@ With en low every branch is off, the start-up circuit included, and the outputs 
 
 A start-up branch senses a dead loop on the NMOS side and, while the loop is dead, pulls the PMOS mirror gate down with a kick of 1.4 to 6.7 uA. The kick is released once the loop carries 10 to 24 % of its nominal current, after which the branch draws 22 to 29 nA from vdd. A seed latch arms the sensing after a supply ramp, and holding en low re-arms it, so the kick acts at once on the enable edge. A loop that dies while en stays high on a steady supply is restarted only by the next enable edge or supply ramp.
 
-During start-up the outputs overshoot before they settle. In the start-up curve below (tt, 27 C) the sources reach 3.2 uA after the supply ramp and 6.5 uA after the enable edge, and the sinks 2.3 and 3.4 uA, for a few microseconds.
+During start-up the outputs overshoot before they settle. In the start-up curve below (tt, 27 C) the sources reach 4.1 uA after the supply ramp and 6.6 uA after the enable edge, and the sinks 2.9 and 3.5 uA, for a few microseconds.
 
 Zero-TC sink
 ============
@@ -267,7 +267,7 @@ The fitted PTAT copy gain lies 0.8 % above the drawn ratio of 2.85/8 (0.356) tha
 Output noise
 ------------
 
-The model computes the output noise density from the noise of each device group, fitted at each corner from .noise runs of the same blocks that give the current's parameters. Each group is carried as K/f^a + W and reaches the output through the loop. The string, each diode stack and the M1/M2 pair act in series with the VBE difference, so they reach the loop current as 1/R. A relative error of M3 against M4 moves the loop current by x times itself, with x = (nf VT + V_s) / (nf VT ln 8 + V_os) and V_s the pair's I/gms, and M4 enters once more directly because the outputs copy its gate. Each output's own mirror adds its noise directly. With V_s = 73 mV at tt, x is 1.8, so M3 and M4 carry about two thirds of the noise power at 10 Hz. The model holds below the loop's bandwidth, up to about 10 kHz. Above that the transistors' density falls (0.80 pA/sqrt(Hz) at 100 kHz on isnk0), while the model's stays white.
+The model computes the output noise density from the noise of each device group, fitted at each corner from .noise runs of the same blocks that give the current's parameters. Each group is carried as K/f^a + W and reaches the output through the loop. The string, each diode stack and the M1/M2 pair act in series with the VBE difference, so they reach the loop current as 1/R. A relative error of M3 against M4 moves the loop current by x times itself, with x = (nf VT + V_s) / (nf VT ln 8 + V_os) and V_s the pair's I/gms, and M4 enters once more directly because the outputs copy its gate. Each output's own mirror adds its noise directly. With V_s = 73 mV at tt, x is 1.8, so M3 and M4 carry about two thirds of the noise power at 10 Hz. The model holds below the loop's bandwidth, up to about 10 kHz. Above that the transistors' density falls (0.77 pA/sqrt(Hz) at 100 kHz on isnk0), while the model's stays white.
 
 The transistors' figures come from a .noise run at tt, 27 C and code 16, with the extracted blocks (bench noise of ``make curves``). The model's come from the parameters that the model bench fitted at tt in the same ``make curves``, at the same code. isnk0 stands for both sinks and isrc0 for both sources. Row model_noise holds the model within 20 % of the whole circuit's .noise at 10 Hz and 10 kHz at tt.
 
@@ -281,16 +281,16 @@ The transistors' figures come from a .noise run at tt, 27 C and code 16, with th
      - 0.1 Hz to 100 kHz (pA rms)
    * - isnk0, transistors
      - 14.72
-     - 1.433
-     - 391.9
+     - 1.430
+     - 386.3
    * - isnk0, model
      - 14.75
      - 1.455
      - not modelled
    * - isrc0, transistors
      - 14.37
-     - 1.371
-     - 372.2
+     - 1.368
+     - 366.1
    * - isrc0, model
      - 14.39
      - 1.391
@@ -319,11 +319,11 @@ Typical curves
 
 .. figure:: curve_startup.png
 
-   Supply, enable and the four outputs after a 10 us supply ramp with en high (left) and after an enable edge (right), at tt, 27 C and code 16. The outputs settle within 10 % of their final value in 7.0 to 8.4 us. Transistors with the extracted blocks, made by ``make curves``.
+   Supply, enable and the four outputs after a 10 us supply ramp with en high (left) and after an enable edge (right), at tt, 27 C and code 16. The outputs settle within 10 % of their final value in 7.8 to 9.0 us. Transistors with the extracted blocks, made by ``make curves``.
 
 .. figure:: curve_noise.png
 
-   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz, and the model's density up to 10 kHz (dashed), within 1.6 % of the transistors'. Transistors with the extracted blocks, .noise, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
+   Output current noise density of isnk0 and isrc0 at tt, 27 C and code 16, with the rms noise from 0.1 Hz to 100 kHz, and the model's density up to 10 kHz (dashed), within 1.7 % of the transistors'. Transistors with the extracted blocks, .noise, and the model with the parameters that the model bench fitted at tt. Made by ``make curves``.
 
 Yield
 =====

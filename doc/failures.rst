@@ -501,3 +501,51 @@ Temperature curve without the PTAT currents
    analysis, after a reset and a new analysis had made another plot the
    current one, so the vectors were not found.
 :Fix: The PTAT part is kept in a control variable before the reset.
+
+Start-up runs four times slower on the extracted sink
+=====================================================
+
+:Seen: With dartrim_ztc extracted, one run of the startup bench took
+   about 196 s against 55 s without the block, and the whole of
+   signoff/dartrim.toml took about 30 minutes.
+:Cause: The extraction gives Rc's row about 300 coupling capacitors
+   between its own nodes. They leave the number of time points unchanged
+   (1,799 against 1,810 in the first transient) but make each
+   factorisation of the default sparse solver five times slower.
+:Fix: The start-up, supply and standby decks, which take no operating
+   point of their own, run on KLU (6 s against 33 s for the first
+   transient), and the supply and standby decks trim by the production
+   law from a transient, as the start-up decks do, in place of the
+   operating-point search that failed under KLU at fast_hot. The figures
+   are the same to every printed digit. The dc benches keep the default
+   solver, since KLU failed some operating points of the trim search at
+   slow_cold, and the .noise runs keep it because KLU breaks .noise.
+
+Model of isnkz 1.4 % off at 125 C
+=================================
+
+:Seen: The first fit of the sink's model missed the transistors by 1.4 %
+   at 125 C, with a VGS difference of 56.7 mV where the transistors gave
+   41.9 mV.
+:Cause: M1's source moves with Q1's VBE as its current is swept, so the
+   fit turned the body effect into a slope against current density.
+:Fix: A second current into Q1 moves M1's source at a fixed current in
+   the gate fixture, and the body term is fitted from it. The model then
+   holds within 0.11 %.
+
+Operating points of the model bench's new fixtures
+==================================================
+
+:Seen: Singular-matrix warnings at 95 and 125 C with Q1's node held by a
+   voltage source, a failed operating point of the sum fixture's supply
+   sweep while the CTAT mirror carried no current, and a failed operating
+   point of its temperature sweep at -40 C at slow_cold. A sweep of M1's
+   current and temperature in one analysis ran for over ten minutes.
+:Cause: A held node under a diode stack leaves the matrix singular when
+   the stack's current vanishes, a mirror with no current has no
+   operating point near the guess, and a sweep that starts at -40 C has
+   no solution to start from.
+:Fix: A current into Q1 in place of the held voltage, the supply sweep
+   with the CTAT current forced, temperature walks that start at 27 C,
+   and M1's gate fixture of its own, with the temperature set before each
+   current sweep.

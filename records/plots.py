@@ -32,7 +32,7 @@ WIDTH_IN = 6.4
 HEIGHT_IN = 4.2
 DPI = 100
 NOTE_SIZE = 7
-SOURCE = f"Transistors, extracted core, {COMMAND}"
+SOURCE = f"Transistors, extracted blocks, {COMMAND}"
 
 
 class CurveError(Exception):
