@@ -111,7 +111,7 @@ def record_mean(run):
         raise RecordError(f"{shown(path)}: {error}") from None
     if code != RECORD_CODE:
         raise RecordError(f"{shown(path)}: taken at code {code}, not {RECORD_CODE}")
-    return sum(currents.values()) / len(OUTPUTS)
+    return sum(currents[name] for name in OUTPUTS) / len(OUTPUTS)
 
 
 def spread_sample(folder, corner, sample):

@@ -296,3 +296,9 @@ def test_nominal_code_is_the_law_s():
     assert trim_yield.nominal_code(parameters(at_16=0.92), 3.3) == 21
     with pytest.raises(trim_yield.RecordError):
         trim_yield.nominal_code(parameters(at_16=0.65), 3.3)
+
+
+def test_record_mean_leaves_the_zero_tc_sink_out(tmp_path):
+    record = "code 16\nisnk0 0.90\nisnk1 0.92\nisrc0 0.94\nisrc1 0.96\nisnkz 1.04\n"
+    run = trim_run(tmp_path, "tt", 1, record=record)
+    assert trim_yield.record_mean(run) == pytest.approx(0.93)

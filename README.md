@@ -173,7 +173,7 @@ where I is the loop current above, VBE(Q1, I) = VBE(T, 1 uA) + nf(T) VT ln(I / 1
 
 In the same session the whole circuit, at the PTAT code of the production trim and tz = 7, gives isnkz at 27, -40 and 125 C. isnkz_error_pct is the worst of the model's three errors against it, and rc_weight_ratio is each Rc segment's fitted weight over its binary weight.
 
-The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`) lies about 5 % above the model's, inside the uncertainty of 20 samples. doc/yield.rst keeps the record. doc/datasheet.rst gathers the characteristics and curves.
+The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`, on the extracted blocks) lies about 16 % below the model's (2.35 % against 2.79 % at code 16), at the edge of the uncertainty of a sigma from 20 samples (about 16 %, one sigma). The run draws different samples since the sink's devices joined the netlist, and its earlier draw lay 5 % above the model. The model's 1000 samples also hold isnkz after both trims within 2 % at every corner, with its drift under 2 % in every sample and under 1 % in 60 % of them at slow_cold. doc/yield.rst keeps the record. doc/datasheet.rst gathers the characteristics and curves.
 
 The output noise is an equation of the same circuit. In the same session the model bench runs .noise on the blocks, driven by the same bench currents, and fits each device group's noise as S(f) = K/f^a + W from 0.1 Hz to 10 kHz. The groups reach output k as
 
