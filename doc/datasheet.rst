@@ -328,7 +328,7 @@ Typical curves
 Yield
 =====
 
-The trim yield is a 1000-sample sweep on the model at each corner, trimmed by the production trim as on the tester, beside the spread of the transistors' mismatch run. At every corner all 1000 samples lie within 2 % after trim, with none rejected, and the worst trimmed output is 0.9848 uA (slow_cold). The centring code keeps at least 3.8 sigma from codes 2 and 29 (fast_hot, to code 2). The method and the full tables are in the Yield record.
+The trim yield is a 1000-sample sweep on the model at each corner, trimmed by the production trim as on the tester, beside the spread of the transistors' mismatch run. At every corner all 1000 samples lie within 2 % after trim, with none rejected, and the worst trimmed output is 0.9848 uA (slow_cold). The centring code keeps at least 3.8 sigma from codes 2 and 29 (fast_hot, to code 2). The same samples, trimmed further by tz, hold isnkz within 2 % at every corner (worst 0.9890 uA at slow_cold and 1.0136 uA at fast_hot), with tz codes from 1 to 12 and none beyond 0 to 15. Their drift stays under 2 % in every sample and under 1 % in 59.7 % of them at slow_cold, 97.8 % at fast_hot and all of them at tt. The method and the full tables are in the Yield record.
 
 .. figure:: yield.png
 
