@@ -79,6 +79,23 @@ def noise(session, folder, name, output, source, sweep=BLOCK_SWEEP):
     )
 
 
+def string_resistances(session):
+    # the ptat string and rc at code 0 and at each code with one bit set, and q1's node at the end
+    string = {}
+    for code in [0] + [2**bit for bit in range(model.BITS)]:
+        session.run(f"alterparam code = {code}", "reset", "op")
+        (drop,) = session.values("string", "v(xcore.re)")
+        string[code] = drop / FORCED
+    (base,) = session.values("base", "v(xcore.q1)")
+
+    rc = {}
+    for z_code in [0] + [2**bit for bit in range(model.Z_BITS)]:
+        session.run(f"alterparam zcode = {z_code}", "reset", "op")
+        (drop,) = session.values("rc", "v(xrc.rz)")
+        rc[z_code] = drop / RC_FORCED
+    return string, rc, base
+
+
 def measure(session, folder, temp):
     taps = " ".join(f"v(xcore.{name})" for name in TAP_NAMES)
     rc_taps = " ".join(f"v(xrc.{name})" for name in RC_TAPS)
@@ -97,18 +114,7 @@ def measure(session, folder, temp):
             f"wrdata {folder / f'array{code}.txt'} {columns}",
         )
 
-    string = {}
-    for code in [0] + [2**bit for bit in range(model.BITS)]:
-        session.run(f"alterparam code = {code}", "reset", "op")
-        (drop,) = session.values("string", "v(xcore.re)")
-        string[code] = drop / FORCED
-    (base,) = session.values("base", "v(xcore.q1)")
-
-    rc = {}
-    for z_code in [0] + [2**bit for bit in range(model.Z_BITS)]:
-        session.run(f"alterparam zcode = {z_code}", "reset", "op")
-        (drop,) = session.values("rc", "v(xrc.rz)")
-        rc[z_code] = drop / RC_FORCED
+    string, rc, base = string_resistances(session)
 
     # each diode stack and the whole string at code 0, every switch open
     session.run("alterparam code = 0", "reset", "alter @iq1[acmag] = 1")

@@ -549,3 +549,22 @@ Operating points of the model bench's new fixtures
    with the CTAT current forced, temperature walks that start at 27 C,
    and M1's gate fixture of its own, with the temperature set before each
    current sweep.
+
+CI over its time with the sink
+==============================
+
+:Seen: With dartrim_ztc drawn and extracted, ``.ci/run`` took about 25
+   minutes on 8 cores, against 12 before and the plan's 20.
+:Cause: The extracted sink adds about 300 coupling capacitors among Rc's
+   nodes, which every sparse factorisation carries, dc operating points
+   included (4.5 s against 1.3 s for one from scratch), and the planted
+   faults on the fitted weights ran the whole model bench at every
+   corner.
+:Fix: Four attempts were made. The transient decks moved to KLU (the
+   start-up run from 196 s to about 26 s). The supply and standby decks
+   trim from a transient so that they can run on KLU too. The
+   configurations run at once in ``.ci/run``, and the weights rows read a
+   bench of their own that runs the model's fit of the strings alone
+   (19 s for three corners against about 200 s a corner). A sweep of
+   tempco in 5 C steps was tried and was slower than the single step, so
+   it was dropped.

@@ -171,7 +171,7 @@ where I is the loop current above, VBE(Q1, I) = VBE(T, 1 uA) + nf(T) VT ln(I / 1
 | M1 over its own Q1 (benches/fixture_gate.spice) | 0.4 to 1.4 uA into M1 at eight temperatures from -40 to 125 C, and at 1 uA a second current of -0.9 to 9 uA into Q1 that moves M1's source by -45 to +60 mV | VGS(M1, I, T) in powers of ln(I / 1 uA) and T, and its body term in powers of the source's lift and T |
 | M4, the bias block and the sink's sum (benches/fixture_sink.spice) | 1 uA through M4, Mc off, 0.64 uA drawn from the CTAT mirror's diode or pushed into the sink mirror's diode, -40 to 125 C and 2.7 to 3.6 V | g_s of the sink mirror, g_p of the PTAT copy (2.85/8 of M4) and g_c of the CTAT mirror, each quadratic in T, and s_z |
 
-In the same session the whole circuit, at the PTAT code of the production trim and tz = 7, gives isnkz at 27, -40 and 125 C. isnkz_error_pct is the worst of the model's three errors against it, and rc_weight_ratio is each Rc segment's fitted weight over its binary weight.
+In the same session the whole circuit, at the PTAT code of the production trim and tz = 7, gives isnkz at 27, -40 and 125 C. isnkz_error_pct is the worst of the model's three errors against it, and rc_weight_ratio is each Rc segment's fitted weight over its binary weight. The weights bench (`python3 -m benches.weights`) runs the same fit of the two strings' segment weights alone, on the same fixture, and rows trim_weights and rc_weights read it, so that their planted faults need not run the whole model bench at every corner.
 
 The model's mismatch spread comes from the kit's mismatch coefficients (dartrim/spread.py), and `make yield` runs 1000 samples a corner through the production trim on the model. Every sample lies within 2 % after trim, and the centring code keeps at least 3.8 sigma from codes 2 and 29. The spread of the 20-sample transistor run (`make spread`, on the extracted blocks) lies about 16 % below the model's (2.35 % against 2.79 % at code 16), at the edge of the uncertainty of a sigma from 20 samples (about 16 %, one sigma). The run draws different samples since the sink's devices joined the netlist, and its earlier draw lay 5 % above the model. The model's 1000 samples also hold isnkz after both trims within 2 % at every corner, with its drift under 2 % in every sample and under 1 % in 60 % of them at slow_cold. doc/yield.rst keeps the record. doc/datasheet.rst gathers the characteristics and curves.
 
