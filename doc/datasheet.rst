@@ -341,7 +341,7 @@ dartrim is a hard macro of 143 by 188.3 um (26,927 um2), drawn from the kit's ow
 
 The npn array of the core lies at the lower left as a 3x3 common centroid of 2x2 groups with Q1's group at the centre, the trim string of 81 rppd units with dummy ends in the centre, and the five trim switches at the right. The NMOS pair and its cascodes lie at the upper left and the PMOS mirror with its cascodes at the upper right, both interdigitated with dummy fingers. In dartrim_out the source copies of M4 and the sink reference are interdigitated with dummies in one n-well, and the sink reference and both sinks are interdigitated with dummies below them. In dartrim_ztc, Rc's 60 units lie in one row with a shorted dummy at each end and the four trim switches above their taps, Mc lies between its two cascode halves, and the CTAT mirror is interdigitated (mpz2, mpz, mpz, mpz2). Mc lies about 110 um from M1, since the pair sits at the core's left end between the macro's edge and the core's mirror. The gradient between them is a scale error of the CTAT part, which the sink's own trim removes.
 
-In the CI run of commit d7188c3, each block's own configuration and the macro's found them clean with the kit's DRC decks, latch-up rules included, and matched them in LVS, the macro flattened against the top level with its blocks. The same run held the LEF to the layout and re-simulated the extracted macro (each output 0.9948 to 1.0006 uA after a trim search at the three corners). The characteristics table, the model's figures and the curves in this datasheet come from benches that simulate the five extracted blocks.
+In the CI run of commit 1f774e6, each block's own configuration and the macro's found them clean with the kit's DRC decks, latch-up rules included, and matched them in LVS, the macro flattened against the top level with its blocks. The same run held the LEF to the layout and re-simulated the extracted macro (each output 0.9948 to 1.0006 uA after a trim search at the three corners). The characteristics table, the model's figures and the curves in this datasheet come from benches that simulate the six extracted blocks.
 
 .. figure:: dartrim.png
 

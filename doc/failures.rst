@@ -567,4 +567,4 @@ CI over its time with the sink
    bench of their own that runs the model's fit of the strings alone
    (19 s for three corners against about 200 s a corner). A sweep of
    tempco in 5 C steps was tried and was slower than the single step, so
-   it was dropped.
+   it was dropped. The final ``.ci/run`` took 18 min 54 s.

@@ -82,7 +82,7 @@ Each block has a configuration of kind analog of its own (signoff/dartrim_core.t
 
 ## Results
 
-The figures below come from `signoff run signoff/dartrim.toml` on commit 20b3542, with ngspice 45 and the kit's models. It ran every row and every planted fault, and ended SIGNOFF PASS. Every figure comes from the extracted blocks: signoff/dartrim.toml gives a layout to all six leaf blocks, so every bench simulates their extracted netlists (capacitance extracted by Magic) and no block as a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name. Unless a row says otherwise, the zero-TC sink is on (zen high, tz at code 7 where the bench does not trim it). Rows main_typical, main_corners, line_regulation, compliance, supply_current, standby_current and loop_gain run with the sink on and again with it off, and every value of both runs is judged. Row startup runs with the sink on, isnkz among its outputs, and row startup_zen_low repeats it with the sink off. Rows tc_across_codes and ptat_ratio_stretch run with the sink on only. The sink loads vbn, vbnc, vbp, vbpc and vbnc2 with gates alone, and bench main reads the same PTAT outputs to eight digits with the sink on and off. The supply benches were changed after that run (commit 0fdd9c6) to trim from a transient and run on KLU. They gave the same figures to every printed digit at the three corners.
+The figures below come from the `.ci/run` of commit 1f774e6 in a clean clone with an empty HOME, with ngspice 45 and the kit's models. It ran `signoff run` on every configuration in signoff/, every row and every planted fault included, and each ended SIGNOFF PASS. Every figure comes from the extracted blocks: signoff/dartrim.toml gives a layout to all six leaf blocks, so every bench simulates their extracted netlists (capacitance extracted by Magic) and no block as a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 2.7 V, -40 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 125 C). The mismatch rows use 20 fixed-seed samples at each corner they name. Unless a row says otherwise, the zero-TC sink is on (zen high, tz at code 7 where the bench does not trim it). Rows main_typical, main_corners, line_regulation, compliance, supply_current, standby_current and loop_gain run with the sink on and again with it off, and every value of both runs is judged. Row startup runs with the sink on, isnkz among its outputs, and row startup_zen_low repeats it with the sink off. Rows tc_across_codes and ptat_ratio_stretch run with the sink on only. The sink loads vbn, vbnc, vbp, vbpc and vbnc2 with gates alone, and bench main reads the same PTAT outputs to eight digits with the sink on and off.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -125,7 +125,7 @@ Each drawn block and the macro are judged in their own configurations, with zero
 | dartrim_core | core_current, loop current at the trim search's code | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 10,767 |
 | dartrim_out | out_current, each output | 0.95 to 1.05 uA | 0.9949 uA (fast_hot) | 3,873 |
 | dartrim_bias | bias_headroom, least VDS - Vdsat of the devices that its outputs bias | at least 0.1 V | 0.129 V (fast_hot) | 1,050 |
-| dartrim_start | start_settle, start-up | under 50 us | 8.91 us (slow_cold, -40 C) | 1,157 |
+| dartrim_start | start_settle, start-up | under 50 us | 9.63 us (slow_cold, -40 C) | 1,157 |
 | dartrim_ctl | ctl_threshold, enable threshold over VDD | 0.3 to 0.7 | 0.456 (slow_cold) | 86 |
 | dartrim_ztc | ztc_current, isnkz at code 7 before its own trim | 0.9 to 1.1 uA | 1.058 uA (fast_hot; 0.957 at slow_cold) | 4,953 |
 | dartrim_macro | macro_current, each output of the extracted macro | 0.95 to 1.05 uA | 0.9948 uA (fast_hot) | 26,927 |
@@ -134,7 +134,7 @@ Every configuration ends SIGNOFF PASS. signoff/pending, which CI prints, still h
 
 `make crossings` runs benches main, startup, standby and supply at the eight crossings of process, passives and supply that the three corners leave out, and writes doc/crossings.rst. `make operating` records the operating point of every device of the extracted blocks at slow_cold and fast_hot with its VDS - Vdsat in doc/operating_point.rst. Both are generated files, made outside CI before the zero-TC sink was added, and each says which run made it.
 
-CI_TIME_LINE
+On 8 cores that CI run took 18 min 54 s in all, layout, LEF, tests and the eight sign-off runs included, with the configurations running at once. Most of it goes to the whole circuit's 20-sample mismatch runs of the startup and trim benches, and to its dc operating points, which the extracted sink's coupling capacitors make about 3.5 times slower than before it was added.
 
 ## Model
 
