@@ -22,12 +22,17 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + KELVIN) / CHARGE
 
 
-def code_bits(code):
+def _bits(code, count, name):
+    highest = 2**count - 1
     if isinstance(code, bool) or not isinstance(code, int):
-        raise TypeError(f"code {code!r} is not an integer")
-    if not LOWEST_CODE <= code <= HIGHEST_CODE:
-        raise ValueError(f"code {code} outside {LOWEST_CODE}..{HIGHEST_CODE}")
-    return [(code >> bit) & 1 for bit in range(BITS)]
+        raise TypeError(f"{name} {code!r} is not an integer")
+    if not 0 <= code <= highest:
+        raise ValueError(f"{name} {code} outside 0..{highest}")
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def code_bits(code):
+    return _bits(code, BITS, "code")
 
 
 # the production trim's law: R(code) = r_u (81 - code), a fixed binary string
@@ -53,11 +58,7 @@ Z_OUTPUT = "isnkz"
 
 
 def z_code_bits(code):
-    if isinstance(code, bool) or not isinstance(code, int):
-        raise TypeError(f"tz code {code!r} is not an integer")
-    if not LOWEST_Z_CODE <= code <= HIGHEST_Z_CODE:
-        raise ValueError(f"tz code {code} outside {LOWEST_Z_CODE}..{HIGHEST_Z_CODE}")
-    return [(code >> bit) & 1 for bit in range(Z_BITS)]
+    return _bits(code, Z_BITS, "tz code")
 
 
 def rc_units(code):
@@ -299,15 +300,18 @@ def delta_vbe(parameters, temp):
     return emission(parameters, temp) * thermal_voltage(temp) * math.log(DENSITY)
 
 
-def unit_resistance(parameters, temp):
+# a resistance at 27 C with its first- and second-order coefficients, at temp
+def at_temp(ohm, tc1, tc2, temp):
     step = temp - REFERENCE_TEMP
-    return parameters.unit_ohm * (1 + parameters.unit_tc1 * step + parameters.unit_tc2 * step**2)
+    return ohm * (1 + tc1 * step + tc2 * step**2)
+
+
+def unit_resistance(parameters, temp):
+    return at_temp(parameters.unit_ohm, parameters.unit_tc1, parameters.unit_tc2, temp)
 
 
 def switch_resistance(parameters, bit, temp):
-    step = temp - REFERENCE_TEMP
-    scale = 1 + parameters.switch_tc1 * step + parameters.switch_tc2 * step**2
-    return parameters.switch_ohm[bit] * scale
+    return at_temp(parameters.switch_ohm[bit], parameters.switch_tc1, parameters.switch_tc2, temp)
 
 
 def string_units(parameters, code):
@@ -369,14 +373,12 @@ def body_voltage(body, temp, lift):
 
 def sink_switch_resistance(parameters, bit, temp):
     sink = parameters.sink
-    step = temp - REFERENCE_TEMP
-    return sink.rc_switch_ohm[bit] * (1 + sink.rc_switch_tc1 * step + sink.rc_switch_tc2 * step**2)
+    return at_temp(sink.rc_switch_ohm[bit], sink.rc_switch_tc1, sink.rc_switch_tc2, temp)
 
 
 def sink_unit_resistance(parameters, temp):
     sink = parameters.sink
-    step = temp - REFERENCE_TEMP
-    return sink.rc_unit_ohm * (1 + sink.rc_unit_tc1 * step + sink.rc_unit_tc2 * step**2)
+    return at_temp(sink.rc_unit_ohm, sink.rc_unit_tc1, sink.rc_unit_tc2, temp)
 
 
 # Rc(T, tz) = r_c(T) (60 - sum of the set bits' weights) + the closed switches

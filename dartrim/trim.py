@@ -129,31 +129,38 @@ def _checked(currents, outputs=OUTPUTS):
     return {name: _current(currents[name], name, ValueError) for name in outputs}
 
 
+def _settled(computed, lowest, highest, predict, name):
+    # halves round up, toward the higher current; a code beyond the range is set to the nearer end
+    # while predict(end) lies within the end tolerance of the target, and rejected otherwise
+    code = math.floor(computed + 0.5)
+    if lowest <= code <= highest:
+        return code, ""
+
+    end = lowest if code < lowest else highest
+    predicted = predict(end)
+    error = abs(predicted - TARGET) / TARGET
+
+    # a prediction exactly on the 4 % edge counts as inside
+    if error <= END_TOLERANCE + 1e-9:
+        return end, ""
+
+    return None, (
+        f"computed {name} {computed:.2f} beyond {lowest}..{highest}; "
+        f"{name} {end} predicts {predicted:.3f} uA, {100 * error:.1f} % from "
+        f"{TARGET:.2f} uA"
+    )
+
+
 def compute_code(currents_at_16):
     currents = _checked(currents_at_16)
     mean = sum(currents.values()) / len(OUTPUTS)
     # the code at which the model's binary law brings the mean to the target
     computed = STRING_UNITS - binary_units(RECORD_CODE) * mean / TARGET
 
-    # halves round up, toward the higher current
-    code = math.floor(computed + 0.5)
-    if LOWEST_CODE <= code <= HIGHEST_CODE:
-        return TrimResult(True, code, computed, mean, "")
-
-    end = LOWEST_CODE if code < LOWEST_CODE else HIGHEST_CODE
-    predicted = law_current(mean, RECORD_CODE, end)
-    error = abs(predicted - TARGET) / TARGET
-
-    # a prediction exactly on the 4 % edge counts as inside
-    if error <= END_TOLERANCE + 1e-9:
-        return TrimResult(True, end, computed, mean, "")
-
-    reason = (
-        f"computed code {computed:.2f} beyond {LOWEST_CODE}..{HIGHEST_CODE}; "
-        f"code {end} predicts {predicted:.3f} uA, {100 * error:.1f} % from "
-        f"{TARGET:.2f} uA"
+    code, reason = _settled(
+        computed, LOWEST_CODE, HIGHEST_CODE, lambda end: law_current(mean, RECORD_CODE, end), "code"
     )
-    return TrimResult(False, None, computed, mean, reason)
+    return TrimResult(code is not None, code, computed, mean, reason)
 
 
 def compute_ctat_code(isnkz_at_middle, ptat):
@@ -168,22 +175,14 @@ def compute_ctat_code(isnkz_at_middle, ptat):
         computed = math.inf if isnkz < TARGET else -math.inf
         return CtatResult(False, None, computed, isnkz, ptat, str(error))
 
-    # halves round up, toward the higher current, as for the trim code
-    code = math.floor(computed + 0.5)
-    if LOWEST_Z_CODE <= code <= HIGHEST_Z_CODE:
-        return CtatResult(True, code, computed, isnkz, ptat, "")
-
-    end = LOWEST_Z_CODE if code < LOWEST_Z_CODE else HIGHEST_Z_CODE
-    predicted = ctat_law_current(isnkz, ptat, MIDDLE_Z_CODE, end)
-    error = abs(predicted - TARGET) / TARGET
-    if error <= END_TOLERANCE + 1e-9:
-        return CtatResult(True, end, computed, isnkz, ptat, "")
-
-    reason = (
-        f"computed tz {computed:.2f} beyond {LOWEST_Z_CODE}..{HIGHEST_Z_CODE}; "
-        f"tz {end} predicts {predicted:.3f} uA, {100 * error:.1f} % from {TARGET:.2f} uA"
+    code, reason = _settled(
+        computed,
+        LOWEST_Z_CODE,
+        HIGHEST_Z_CODE,
+        lambda end: ctat_law_current(isnkz, ptat, MIDDLE_Z_CODE, end),
+        "tz",
     )
-    return CtatResult(False, None, computed, isnkz, ptat, reason)
+    return CtatResult(code is not None, code, computed, isnkz, ptat, reason)
 
 
 def verify(currents_at_code, outputs=None):
