@@ -568,3 +568,14 @@ CI over its time with the sink
    (19 s for three corners against about 200 s a corner). A sweep of
    tempco in 5 C steps was tried and was slower than the single step, so
    it was dropped. The final ``.ci/run`` took 18 min 54 s.
+
+Block configurations without the sink
+======================================
+
+:Seen: In the first ``.ci/run`` with the sink, the configurations of
+   dartrim_bias and dartrim_start failed their rows: ngspice stopped on
+   the unknown subcircuit dartrim_ztc.
+:Cause: Their benches simulate the whole top level, which now holds the
+   sink, and their include lists named only the other four blocks.
+:Fix: Both include lists name cells/dartrim_ztc.spice. bias_headroom
+   reads 0.129 V and start_settle 9.63 us, both passing.
