@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 JOBS ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: main test layout lef symbol signoff check clean crossings operating curves model characteristics yield spread
+.PHONY: main test layout lef grid symbol signoff check clean crossings operating curves model characteristics yield spread
 
 # the whole ip at the typical corner, on the drawn blocks, and the macro's lef
 main: lef
@@ -31,14 +31,25 @@ lef: layout
 	  cat build/lef/dartrim.lef; } > build/lef/dartrim.lef.tmp
 	mv build/lef/dartrim.lef.tmp build/lef/dartrim.lef
 
+# the committed lef in a small chip: every signal pin routed to the die's edge, and a grid of
+# topmetal1 stripes over the macro at several offsets, each judged by check_power_grid
+grid:
+	rm -rf build/grid
+	mkdir -p build/grid
+	GRID_LEF=lef/dartrim.lef GRID_OUT=build/grid timeout 120 openroad -exit -no_init -no_splash -threads 2 \
+		-log build/grid/openroad.log layout/grid.tcl > build/grid/output.txt 2>&1; \
+	status=$$?; grep -E '^(grid:|Error|\[ERROR)' build/grid/output.txt; \
+	test $$status -eq 0 && grep -qx 'grid: PASS' build/grid/output.txt
+
 test:
 	$(PYTHON) -m pip install --quiet pytest numpy matplotlib
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+# the macro's configuration holds the committed lef equal to the one just built
+signoff: lef
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test signoff grid
 
 # records outside ci
 # signoff's exit status is ignored so that a failed run still reaches the document, whose script

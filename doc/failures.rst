@@ -579,3 +579,47 @@ Block configurations without the sink
    sink, and their include lists named only the other four blocks.
 :Fix: Both include lists name cells/dartrim_ztc.spice. bias_headroom
    reads 0.129 V and start_settle 9.63 us, both passing.
+
+Power pins out of a chip grid's reach
+=====================================
+
+:Seen: ``make grid`` on the LEF of the commit before the power straps
+   stopped at once, because vdd and vss had no USE and would have been
+   routed as signals. With USE POWER and GROUND added to the same
+   geometry, pdngen failed at five of the six stripe offsets (PDN-0233)
+   and landed no TopVia1 on either net at the sixth.
+:Cause: Magic takes a pin's LEF geometry from the shape under its label,
+   so vdd was a 9.6 by 2 um stub of its Metal5 rail at the left edge and
+   vss the 2 um spine on the right edge, which no vertical stripe
+   crosses. ``port makeall`` sets no direction or use.
+:Fix: vdd and vss are Metal5 straps across the whole macro, each under a
+   Metal5 pin shape along its length, with the vss spine moved to Metal4
+   under the vdd strap, and layout/lef.tcl sets every pin's direction and
+   use. A trial with a stripe of TopMetal1's minimum width (1.64 um) found
+   no via on a 2 um strap, since Metal5's minimum-cut rule asks two cuts
+   and only one row fits, so the straps are 2.6 um wide. The grid passes
+   on vdd and vss at all six offsets.
+
+A grid check that passed with no grid
+=====================================
+
+:Seen: On the old pin geometry with its uses added, at one stripe offset
+   check_power_grid reported every shape of vdd and of vss connected,
+   though no stripe reached the macro.
+:Cause: pdngen removes the stripes that connect to nothing, so both nets
+   were left with no shapes, and check_power_grid found nothing
+   unconnected.
+:Fix: layout/grid.tcl also counts the TopVia1 arrays that land on each
+   Metal5 port of vdd and vss, and fails an offset where a port has none.
+
+Sign-off on a fresh clone
+=========================
+
+:Seen: A review of the macro found that ``make signoff`` and ``make
+   check`` on a fresh clone fail the macro's rebuilt check, since
+   build/lef/dartrim.lef is missing. ``make -n signoff`` in a fresh clone
+   of the commit before the fix lists the drawing scripts and no run of
+   Magic.
+:Cause: The target depended on ``make layout``, which writes no LEF.
+:Fix: ``make signoff`` depends on ``make lef``, which draws the layout
+   first, and ``make check`` also runs ``make grid``.

@@ -20,7 +20,7 @@ PLACES = {
     "dartrim_ztc": (0.0, ZTC_Y),
 }
 EDGE_X = 0.0
-VSS_SPINE_X = 141.0
+SPINE_GAP = 0.8
 
 # straps into the core's own buses and gates, in core coordinates
 CORE_TAPS = {
@@ -43,6 +43,9 @@ TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.4
 VDD_RAIL_Y = 75.0
 RAIL_WIDTH = 2.0
+# two rows of topvia1 inside a stripe's enclosure, which metal5's minimum-cut rule asks of a via onto
+# a strap this wide when the stripe is narrow
+STRAP_WIDTH = 2.6
 
 drawing = Drawing("dartrim")
 rect, via, label = drawing.rect, drawing.via, drawing.label
@@ -113,8 +116,15 @@ for index, net in enumerate(NETS):
         via(sum(group) / len(group), track_y, "metal3", "metal4")
         rect("metal4", group[0] - STUB_WIDTH / 2, track_y - 0.2, group[-1] + STUB_WIDTH / 2, track_y + 0.2)
 
-# vdd rail on metal5 over the core's vdd band, each block dropping onto it on metal4
-rect("metal5", EDGE_X, VDD_RAIL_Y - RAIL_WIDTH / 2, VSS_SPINE_X - 2.0, VDD_RAIL_Y + RAIL_WIDTH / 2)
+# power straps on metal5 across the whole macro, so that a vertical stripe of a chip's grid at any
+# offset lands on both nets; the right edge follows the widest block
+spine_x = max(origin[0] + cell.dbbox().right for cell, origin in blocks.values()) + SPINE_GAP
+right_x = spine_x + RAIL_WIDTH
+pad_y = sum(y for _, y in vss_pads) / len(vss_pads)
+vss_straps = [STRAP_WIDTH / 2, pad_y]
+
+# vdd strap over the core's vdd band, each block dropping onto it on metal4
+drawing.pin("vdd", "metal5", EDGE_X, VDD_RAIL_Y - STRAP_WIDTH / 2, right_x, VDD_RAIL_Y + STRAP_WIDTH / 2)
 for x, y in CORE_VDD:
     via(x, y, "metal1", "metal5")
 for x, y in vdd_pads:
@@ -122,20 +132,22 @@ for x, y in vdd_pads:
     via(x, VDD_RAIL_Y, "metal4", "metal5")
     rect("metal4", x - STUB_WIDTH / 2, VDD_RAIL_Y, x + STUB_WIDTH / 2, y)
     stubs.append(("vdd", x, VDD_RAIL_Y, y))
-label("vdd", "metal5", EDGE_X + 1.0, VDD_RAIL_Y)
 
-# vss rails on metal5 under the core and along the row's pads, joined by a spine on the right edge
-pad_y = sum(y for _, y in vss_pads) / len(vss_pads)
-rect("metal5", EDGE_X, 0.0, VSS_SPINE_X + RAIL_WIDTH, RAIL_WIDTH)
-rect("metal5", EDGE_X, pad_y - RAIL_WIDTH / 2, VSS_SPINE_X + RAIL_WIDTH, pad_y + RAIL_WIDTH / 2)
-rect("metal5", VSS_SPINE_X, 0.0, VSS_SPINE_X + RAIL_WIDTH, pad_y + RAIL_WIDTH / 2)
+# vss straps under the core and along the row's pads, joined by a metal4 spine on the right edge
+# that passes under the vdd strap
+for strap_y in vss_straps:
+    drawing.pin("vss", "metal5", EDGE_X, strap_y - STRAP_WIDTH / 2, right_x, strap_y + STRAP_WIDTH / 2)
+rect("metal4", spine_x, 0.0, right_x, pad_y + STRAP_WIDTH / 2)
+for strap_y in vss_straps:
+    for column in range(3):
+        for row in range(3):
+            via(spine_x + 0.4 + 0.6 * column, strap_y - 0.6 + 0.6 * row, "metal4", "metal5")
 for x, y in CORE_VSS:
     via(x, y, "metal1", "metal5")
 for x, y in vss_pads + ztc_vss:
     via(x, y, "metal3", "metal5")
 for x, y in ztc_vss:
     rect("metal5", x - RAIL_WIDTH / 2, pad_y, x + RAIL_WIDTH / 2, y + 0.5)
-label("vss", "metal5", VSS_SPINE_X + RAIL_WIDTH / 2, RAIL_WIDTH / 2)
 
 # trim pins on the bottom edge, from the gate contacts that the core labels
 core_gates = pads(*blocks["dartrim_core"], metal="metal1")

@@ -67,6 +67,14 @@ class Drawing:
         text = db.DText(net, db.DTrans(db.DVector(x, y)))
         self.top.shapes(self.layout.layer(number, 25)).insert(text)
 
+    def pin(self, net, metal, x1, y1, x2, y2):
+        # a strap that is a pin along its whole length; magic takes a port's lef geometry from the
+        # shape under its label, which is the pin-purpose rectangle where there is one
+        number, _ = LAYERS[metal]
+        self.rect(metal, x1, y1, x2, y2)
+        self.top.shapes(self.layout.layer(number, 2)).insert(db.DBox(x1, y1, x2, y2))
+        self.label(net, metal, (x1 + x2) / 2, (y1 + y2) / 2)
+
     def pad(self, net, x, y):
         # a port's 1.2 um metal3 pad, labelled at its centre, where the macro's assembly finds it
         self.rect("metal3", x - 0.6, y - 0.6, x + 0.6, y + 0.6)

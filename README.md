@@ -54,19 +54,19 @@ Every block is drawn by a short KLayout script of its own under layout/, named a
 | dartrim_ctl | 10.7 by 8.0 | two inverters in one row with their ties |
 | dartrim_ztc | 83.1 by 59.6 | Rc's 60 rppd units (0.5 by 36 um) in one row with a shorted dummy at each end, the four trim switches in a strip above their taps; Mc with its cascodes in one strip (mcc, mc, mc, mcc) beside a PMOS island with the PTAT copy; the CTAT mirror along the top (mpz2, mpz, mpz, mpz2) under an n-well tie; the sink's four fingers with their cascodes beside the row |
 
-Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal3 pad on its edge. The macro places the core at the origin, four blocks in one row above it, and dartrim_ztc over dartrim_ctl, dartrim_bias and dartrim_start, left of dartrim_out. Mc lies about 110 um above M1, because the pair sits at the core's left end between the macro's edge and the core's mirror, and the sink's own trim takes up the gradient between them. The internal nets (vbp, vbpc, vbnc, vbnc2, vbn, en_buf and enb) run as straight Metal3 tracks in the channel between them, joined by Metal4 straps to the block pads and to the core's buses. vdd is a Metal5 rail over the core's supply band, and vss a Metal5 rail under the core and another along the row's pads, joined by a spine on the right edge. Every block taps these rails. The macro is 143 by 188.3 um (26,927 um2, under the plan's 0.03 mm2), of which the core takes 40 %.
+Each block keeps its wiring on Metal1 to Metal3 and brings every port to a Metal3 pad on its edge. The macro places the core at the origin, four blocks in one row above it, and dartrim_ztc over dartrim_ctl, dartrim_bias and dartrim_start, left of dartrim_out. Mc lies about 110 um above M1, because the pair sits at the core's left end between the macro's edge and the core's mirror, and the sink's own trim takes up the gradient between them. The internal nets (vbp, vbpc, vbnc, vbnc2, vbn, en_buf and enb) run as straight Metal3 tracks in the channel between them, joined by Metal4 straps to the block pads and to the core's buses. vdd and vss are Metal5 straps 2.6 um wide across the whole width of the macro, one of vdd over the core's supply band and two of vss, under the core and along the row's pads. The vss straps are joined by a Metal4 spine on the right edge, which passes under the vdd strap, and every block taps the straps. Each strap is a pin along its whole length (a Metal5 pin shape under its label), so a vertical TopMetal1 stripe of a chip's grid crosses both nets wherever it lies over the macro. The width holds two rows of TopVia1 inside the enclosure of a stripe as narrow as TopMetal1's minimum of 1.64 um, because Metal5's minimum-cut rule asks two cuts of a via onto a wire over 1.4 um wide. The straps and the spine are placed from the blocks' extents, so they follow a block that grows. The macro is 143 by 188.3 um (26,927 um2, under the plan's 0.03 mm2), of which the core takes 40 %.
 
-| Pin | Edge | Layer | Position (um) |
-|---|---|---|---|
-| vdd | left | Metal5 | rail from y = 74 to 76 |
-| vss | bottom and right | Metal5 | rail from y = 0 to 2, and spine from x = 141 to 143 |
-| en | left | Metal3 | y = 96.0 |
-| trim0 to trim4 | bottom | Metal4 | x = 126.71, 120.21, 113.71, 107.21 and 100.71 |
-| isnk1, isnk0 | top | Metal4 | x = 108.9 and 123.9 |
-| isrc1, isrc0 | top | Metal4 | x = 128.0 and 135.0 |
-| tz3, tz2, tz1, tz0 | top | Metal4 | x = 42.71, 44.21, 45.71 and 47.21 |
-| zen | top | Metal4 | x = 48.79 |
-| isnkz | top | Metal4 | x = 63.0 |
+| Pin | Edge | Layer | Position (um) | LEF direction and use |
+|---|---|---|---|---|
+| vdd | left and right | Metal5 | strap across the macro from y = 73.7 to 76.3 | INOUT, POWER |
+| vss | left and right | Metal5 | straps across the macro from y = 0 to 2.6 and from y = 91.4 to 94.0 | INOUT, GROUND |
+| en | left | Metal3 | y = 96.0 | INPUT, SIGNAL |
+| trim0 to trim4 | bottom | Metal4 | x = 126.71, 120.21, 113.71, 107.21 and 100.71 | INPUT, SIGNAL |
+| isnk1, isnk0 | top | Metal4 | x = 108.9 and 123.9 | OUTPUT, ANALOG |
+| isrc1, isrc0 | top | Metal4 | x = 128.0 and 135.0 | OUTPUT, ANALOG |
+| tz3, tz2, tz1, tz0 | top | Metal4 | x = 42.71, 44.21, 45.71 and 47.21 | INPUT, SIGNAL |
+| zen | top | Metal4 | x = 48.79 | INPUT, SIGNAL |
+| isnkz | top | Metal4 | x = 63.0 | OUTPUT, ANALOG |
 
 Each block has a configuration of kind analog of its own (signoff/dartrim_core.toml, dartrim_out.toml, dartrim_bias.toml, dartrim_start.toml, dartrim_ctl.toml and dartrim_ztc.toml), which checks it with the kit's DRC decks (latch-up rules included), matches it in LVS, extracts its capacitance with Magic and holds one row on the extracted block with the other blocks as schematics beside it. signoff/dartrim_macro.toml checks the whole macro in DRC, matches the flattened macro in LVS against cells/dartrim.spice with its blocks, holds the LEF to the layout, and simulates the extracted macro (row macro_current). Every bench of signoff/dartrim.toml simulates the six extracted blocks in place of their schematics. signoff writes each extracted npn13G2 with nx alone, so the kit's default selft=1 applies there, and every bench ran with it.
 
@@ -77,6 +77,7 @@ Each block has a configuration of kind analog of its own (signoff/dartrim_core.t
 | SPICE netlist | cells/dartrim.spice (top level) with one file a block under cells/ |
 | GDS | build/gds/dartrim.gds, drawn by `make layout` |
 | LEF abstract | lef/dartrim.lef, written by Magic from the GDS by `make lef` (layout/lef.tcl) and committed; the macro's configuration holds it equal to the one just built |
+| Chip check of the LEF | `make grid` (layout/grid.tcl in OpenROAD) places the committed LEF in a small die with the kit's tech and cell LEFs and routes every signal pin to the die's edge with no violation. It then lays a grid of TopMetal1 stripes as the kit's flow draws them (2.2 um wide, a vdd and a vss stripe every 75.6 um) at six offsets over one pitch, and at each offset check_power_grid must pass on vdd and vss with TopVia1 landed on every strap. CI runs it. |
 | xschem symbol | cells/dartrim.sym, written by `make symbol` (cells/symbol.py) from the top level's ports, in their order |
 | Extracted netlist | `signoff extract signoff/dartrim_macro.toml` for the macro, or the same on a block's configuration |
 
@@ -212,6 +213,7 @@ The project needs these on the machine:
 - ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT` (the kit's OSDI models are loaded by signoff).
 - KLayout's Python module with the kit's PCells, in the Python of `PYTHON_EXE` (default /opt/eda/bin/python3), for `make layout`.
 - Magic with the kit's rc file, for `make lef`.
+- OpenROAD (`openroad`) with the flow's platform folder under `FLOW_HOME`, for `make grid`.
 - Python 3.11. pytest, numpy and matplotlib come from pip.
 
 ## Use
@@ -222,6 +224,7 @@ Set-up and the everyday commands:
 make main       # draws every block and the macro, writes the lef, then runs the whole IP at the typical corner
 make layout     # draws every block and the macro into build/gds and renders doc/dartrim.png and doc/dartrim_core.png
 make lef        # the macro's lef abstract into build/lef, from the drawn gds, by magic
+make grid       # the committed lef in a small chip, its signal pins routed and its power grid checked at six offsets
 make symbol     # the xschem symbol cells/dartrim.sym from the top level's ports
 make test       # installs pytest, numpy and matplotlib and runs the tests
 make crossings  # the eight crossings, written to doc/crossings.rst (not in CI)
@@ -233,7 +236,7 @@ make yield      # the 1000-sample trim-yield sweep on the model, written to doc/
 make characteristics  # the datasheet's table from the last signoff run's values
 ```
 
-`make signoff` draws every block and runs every configuration in signoff/ in full, as CI does with `.ci/run`.
+`make signoff` draws every block, writes the lef and runs every configuration in signoff/ in full, as CI does with `.ci/run`. `make check` runs the tests, `make signoff` and `make grid`.
 
 ## Production trim
 
