@@ -117,7 +117,7 @@ for index, net in enumerate(NETS):
         rect("metal4", group[0] - STUB_WIDTH / 2, track_y - 0.2, group[-1] + STUB_WIDTH / 2, track_y + 0.2)
 
 # power straps on metal5 across the whole macro, so that a vertical stripe of a chip's grid at any
-# offset lands on both nets; the right edge follows the widest block
+# offset lands on both nets; the right edge follows the block that reaches furthest
 spine_x = max(origin[0] + cell.dbbox().right for cell, origin in blocks.values()) + SPINE_GAP
 right_x = spine_x + RAIL_WIDTH
 pad_y = sum(y for _, y in vss_pads) / len(vss_pads)
