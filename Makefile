@@ -77,6 +77,7 @@ model: layout
 		test -f build/records/model/spec/model/$${corner}_temp_27/model.json || exit 1; \
 	done
 
+# COMMIT names the commit that the runs are made on, for the supply rejection table
 curves: model
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) records/plots.py check $(MODEL_PARAMETERS)
@@ -86,7 +87,9 @@ curves: model
 		--out build/records/curves/temperature > build/records/curves/temperature.txt 2>&1 || true
 	signoff sim -j 2 records/curves.toml curve_supply curve_code curve_startup noise --corner tt --samples 0 \
 		--out build/records/curves/tt > build/records/curves/tt.txt 2>&1 || true
-	$(PYTHON) records/plots.py draw build/records/curves $(MODEL_PARAMETERS)
+	signoff sim -j 2 records/curves.toml psrr --corner tt,slow_cold,fast_hot --samples 0 \
+		--out build/records/curves/rejection > build/records/curves/rejection.txt 2>&1 || true
+	$(PYTHON) records/plots.py draw build/records/curves $(MODEL_PARAMETERS) $(if $(COMMIT),--commit $(COMMIT))
 
 # the datasheet's electrical characteristics from the values of the last signoff run;
 # COMMIT names the commit that run was made on
