@@ -179,6 +179,17 @@ Electrical characteristics
 
 .. include:: characteristics.rst
 
+Supply rejection
+================
+
+A ripple on vdd reaches every output. The rejection below is each output's ac change over its dc current, per volt of ac at the vdd pin, at the code of the trim search, with the outputs held 1.2 V from their rail (the sources' hold follows vdd) and en and the trim inputs driven from the supply. It rises with frequency above a few hundred hertz. A DC-DC converter's ripple sits between 100 kHz and a few MHz, and row supply_rejection holds every output at 100 kHz and at 1 MHz at each corner. The sources rise further towards 10 MHz. The table is written by ``make curves`` together with the curve.
+
+.. include:: supply_rejection.rst
+
+.. figure:: curve_supply_rejection.png
+
+   Each output's change per volt of supply from 10 Hz to 10 MHz at tt, slow_cold and fast_hot, each at the code of its trim search, outputs held 1.2 V from their rail. The shaded band is the row's 100 kHz to 1 MHz. Transistors with the extracted blocks, ac analysis, made by ``make curves``.
+
 Model
 =====
 
