@@ -8,10 +8,13 @@ findings of that review, and the twelfth comes from a second review of the
 plan. The rows after it come from the review of the first stage, which read
 its netlists and waveforms, re-ran it at crossings that the three corners
 leave out, and checked the plan for the drawn core and the model by
-reading and arithmetic. The last seven rows come from a review of the
+reading and arithmetic. The next seven rows come from a review of the
 drawn core and the model, which read their netlists, benches and runs and
 started the project from a fresh clone, and from a review by reading and
-arithmetic of the plan's zero-TC sink. The table keeps each finding with its severity, the
+arithmetic of the plan's zero-TC sink. The last twelve rows come from a
+review of the drawn blocks, the macro and its LEF, which ran the macro
+outside the locked sequences, and read the plan for the over-temperature
+flag. The table keeps each finding with its severity, the
 fix that was adopted, and the row, bench or test that covers it now. A
 cover that does not exist yet is marked "not built yet".
 
@@ -332,3 +335,83 @@ cover that does not exist yet is marked "not built yet".
        datasheet. A smaller loop spread (more npn units, a larger M1/M2)
        would restore 4.1 sigma and is not planned.
      - The yield record's margin columns, and row centre_code_mismatch.
+   * - zen raised and lowered while the loop runs moved vbn by 0.2 V at
+       slow_cold, -40 C, as Mc's channel charge (about 1 pC) went onto
+       it, and the PTAT outputs swung from -0.19 to +1.18 uA.
+     - Upsets every output on a mode change.
+     - A charge budget of about 40 fC on vbn and vbp per zen edge, rows
+       zen_edge and zen_edge_isnkz, and a planted fault that undoes the
+       fix.
+     - Not built yet, and listed in signoff/pending.
+   * - At tt, 27 C, the sources reached 4.1 uA after the 10 us ramp and
+       6.6 uA after the enable edge.
+     - No row held it.
+     - Row startup_peak, with the outputs bounded rather than the kick.
+     - Not built yet, and listed in signoff/pending.
+   * - Supply rejection was not characterised: 2 to 3.6 %/V at 100 kHz,
+       1.1 to 7.6 %/V at 1 MHz and up to 49 %/V at 10 MHz.
+     - A missing datasheet figure.
+     - Bench psrr, its curve and table in the datasheet.
+     - Row supply_rejection (10 %/V at 100 kHz and 1 MHz) at three
+       corners.
+   * - The LEF's vdd was a 9.6 by 2 um Metal5 stub and vss a 2 um spine,
+       with no USE or DIRECTION on any pin, so a TopMetal1 grid reached
+       vdd at one of three offsets and vss at none.
+     - A chip cannot power the macro reliably.
+     - vdd and vss are Metal5 straps 2.6 um wide across the macro, each
+       a pin along its length with USE POWER or GROUND, and every signal
+       pin has its DIRECTION and USE.
+     - ``make grid`` (layout/grid.tcl in OpenROAD), run by CI, at six
+       stripe offsets; signoff's lef and rebuilt checks.
+   * - Supply ramps of 10 ms and brown-outs stopped with "Timestep too
+       small" in an extracted npn13G2, because signoff's extraction
+       brings back selft=1.
+     - A run that aborts gives no figure.
+     - Slow ramps and brown-outs in the start-up benches, with selft=0
+       on the extracted npns.
+     - Not built yet, and listed in signoff/pending.
+   * - ``make signoff`` and ``make check`` failed on a fresh clone,
+       since build/lef was missing.
+     - A documented command fails for a new user.
+     - ``make signoff`` depends on ``make lef``, and ``make check`` also
+       runs ``make grid``.
+     - ``make -n signoff`` and ``make lef`` on a fresh clone.
+   * - The plan asked the CTAT trim for +-12 % in steps under 1.5 %,
+       which sixteen codes cannot give.
+     - A self-contradictory budget of the plan.
+     - The plan asks for a range that covers every corner and 4 sigma of
+       the record's spread in steps under 1.7 %; the built trim gives
+       -7.5 % to +11.4 % in steps of 1.0 to 1.65 %.
+     - The yield record's tz columns: tz centres 2.02 (sigma 0.39) at
+       fast_hot and 10.61 (sigma 0.34) at slow_cold, inside 0 to 15 by
+       more than 4 sigma.
+   * - A kick limited by a saturated device spreads 4.8 times over the
+       corners, so it cannot meet both the start-up peak and the start-
+       up time.
+     - Breaks startup_peak or startup.
+     - Bound the outputs, not the kick: hold the output copies' cascode
+       gates off while the sense node is high.
+     - Not built yet, and listed in signoff/pending.
+   * - The flag's node is pulled up while the kick holds vbn low, so hot
+       would pulse high at every start-up.
+     - Breaks the flag's definition.
+     - A blanking time of at least 50 us.
+     - Not built yet, and listed in signoff/pending.
+   * - Steering the copies' currents away with zen low keeps 1.0 to 1.7
+       uA flowing, and slowing the edges stretches isnkz's turn-on past
+       50 us.
+     - Breaks zen_edge_isnkz or the zen-low current.
+     - A charge budget of about 40 fC net on vbn and vbp per zen edge
+       instead of a route.
+     - Not built yet, and listed in signoff/pending.
+   * - The flag's PTAT copy would put 30 to 50 fC onto vbp at every zen
+       edge.
+     - Breaks zen_edge once the flag lands.
+     - The charge budget covers the flag's zen-switched devices.
+     - Not built yet, and listed in signoff/pending.
+   * - Compared with the zero-TC sum, the trip's error terms reach 97 C
+       in a slow_cold sample.
+     - Likely breaks the trip row at slow_cold.
+     - Compare the PTAT share with the CTAT part I_C, sized from the
+       recorded PTAT ratio.
+     - Not built yet, and listed in signoff/pending.
