@@ -623,3 +623,24 @@ Sign-off on a fresh clone
 :Cause: The target depended on ``make layout``, which writes no LEF.
 :Fix: ``make signoff`` depends on ``make lef``, which draws the layout
    first, and ``make check`` also runs ``make grid``.
+
+The sixth stage's trial designs
+===============================
+
+:Seen: A redesign of dartrim_ztc for a quiet zen edge (Mc's gate from a
+   five-transistor follower of vbn, slow switching through starved
+   inverters, a PTAT copy of 1.43/10 um behind a weak series switch, and
+   the CTAT copy cascoded on a held gate) and a hold of the outputs'
+   cascode gates in dartrim_start met zen_edge (2.94 %), startup_peak
+   (1.30) and the brownout rows on the extracted blocks. In the .ci/run of
+   that design, isnkz's drift in the mismatch run reached 2.09 % (slow_cold,
+   sample 4, row isnkz_drift_mismatch, limit 2 %), isnkz's supply rejection
+   at slow_cold 11.3 %/V (row supply_rejection, limit 10 %/V), and bench
+   tempco ran past signoff's 30 minutes at tt.
+:Cause: The smaller PTAT copy doubles its mismatch and moves isnkz's
+   temperature balance at slow_cold (nominal drift 1.72 % against 0.97 %).
+   The start-up hold's MOS capacitor on its release node, extracted with
+   its sources and drains merged (as=0), makes every operating point take
+   2.4 times the Newton iterations (1,659 against 679 at tt).
+:Fix: Open. Neither design is on main; their rows stand in
+   signoff/pending.
