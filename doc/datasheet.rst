@@ -131,7 +131,7 @@ isnkz = a I_PTAT + (VBE(Q1) + VGS(M1, I_PTAT) - VGS(Mc, I_C)) / Rc(tz)
 
 Mc is a copy of M1 on vbn with M1's length and, at 27 C, M1's current density (13/20 um against 20/20 um, cascoded on vbnc as M1 is). Its source therefore follows Q1's node, and Rc turns that voltage into the CTAT part I_C. M1's current rises with temperature while Mc's falls, so their VGS differ by a few tens of millivolts at the ends of the range. That difference flattens the CTAT part's slope, and it is part of the sizing and of the model. A PMOS mirror copies I_C into the sum, beside a PTAT copy of M4 of 2.85/8 (a = 0.356). The sum feeds a wide-swing cascoded NMOS mirror sized like the PTAT sinks. At 27 C the CTAT part is 0.64 of isnkz and the PTAT part 0.36. The CTAT part falls by about 1870 ppm/K and the PTAT part rises by about 3370 ppm/K, so the two slopes cancel at that share. Both parts are divided by rppd resistances, so the resistors' own coefficient of +170 ppm/K enters both alike.
 
-Rc is made of 60 identical rppd units, 0.5 um wide and 36 um long (18.4 kOhm), of which 45 are fixed and 15 form segments of 1, 2, 4 and 8 units. Each segment is shorted by an NMOS switch whose gate is its trim bit, so Rc(tz) = r_u (60 - tz) and a higher code gives more current. At the typical corner code 7 gives 1.00 uA. Relative to code 7 the CTAT trim moves isnkz from -7.5 % at code 0 to +11.4 % at code 15, in steps of 1.0 to 1.65 %.
+Rc is made of 60 identical rppd units, 0.5 um wide and 36 um long (18.4 kOhm), of which 45 are fixed and 15 form segments of 1, 2, 4 and 8 units. Each segment is shorted by an NMOS switch whose gate is its trim bit, so Rc(tz) = r_u (60 - tz) and a higher code gives more current. At the typical corner code 7 gives 1.00 uA. Relative to code 7 the law Rc(tz) gives -7.5 % at code 0 and +11.4 % at code 15, in steps of 1.0 to 1.65 %. The circuit's range and steps are narrower, because Mc's VGS rises with its current.
 
 With zen low or en low, a gate in the block turns the CTAT mirror's gate to vdd, opens the PTAT copy's drain with a series switch and pulls the sum's gate to vss, so the block draws no current. Mc draws nothing until vbn rises, so the sink starts with the loop.
 
@@ -182,13 +182,13 @@ Electrical characteristics
 Supply rejection
 ================
 
-A ripple on vdd reaches every output. The rejection below is each output's ac change over its dc current, per volt of ac at the vdd pin, at the code of the trim search, with the outputs held 1.2 V from their rail (the sources' hold follows vdd) and en and the trim inputs driven from the supply. It rises with frequency above a few hundred hertz. A DC-DC converter's ripple sits between 100 kHz and a few MHz, and row supply_rejection holds every output at 100 kHz and at 1 MHz at each corner. The sources rise further towards 10 MHz. The table is written by ``make curves`` together with the curve.
+A ripple on vdd reaches every output. The rejection below is each output's ac change over its dc current, per volt of ac at the vdd pin, at the code of the trim search, with the outputs held 1.2 V from their rail (the sources' hold follows vdd) and en and the trim inputs driven from the supply. It rises with frequency above a few hundred hertz. A DC-DC converter's ripple sits between 100 kHz and a few MHz, and row supply_rejection holds every output at 100 kHz and at 1 MHz at each corner. The sources rise further towards 10 MHz. The table is written by ``make curves`` together with the curve. The table and the curve come from the six extracted blocks joined by the schematic top level. They leave out the macro's wiring between the blocks, and the extracted macro's figures are higher.
 
 .. include:: supply_rejection.rst
 
 .. figure:: curve_supply_rejection.png
 
-   Each output's change per volt of supply from 10 Hz to 10 MHz at tt, slow_cold and fast_hot, each at the code of its trim search, outputs held 1.2 V from their rail. The shaded band is the row's 100 kHz to 1 MHz. Transistors with the extracted blocks, ac analysis, made by ``make curves``.
+   Each output's change per volt of supply from 10 Hz to 10 MHz at tt, slow_cold and fast_hot, each at the code of its trim search, outputs held 1.2 V from their rail. The shaded band is the row's 100 kHz to 1 MHz. Transistors with the extracted blocks, without the macro's wiring, ac analysis, made by ``make curves``.
 
 Model
 =====

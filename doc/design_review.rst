@@ -380,8 +380,8 @@ cover that does not exist yet is marked "not built yet".
        which sixteen codes cannot give.
      - A self-contradictory budget of the plan.
      - The plan asks for a range that covers every corner and 4 sigma of
-       the record's spread in steps under 1.7 %; the built trim gives
-       -7.5 % to +11.4 % in steps of 1.0 to 1.65 %.
+       the record's spread in steps under 1.7 %; the law of the built
+       trim gives -7.5 % to +11.4 % in steps of 1.0 to 1.65 %.
      - The yield record's tz columns: tz centres 2.02 (sigma 0.39) at
        fast_hot and 10.61 (sigma 0.34) at slow_cold, inside 0 to 15 by
        more than 4 sigma.
